@@ -1,0 +1,51 @@
+* idd: supply current of the whole macro, disabled and active
+* en low for 10 us with the 16 MHz clock running, then en high past ready.
+* off_ua: mean vdd current over 4-9 us (en low); active_ua: mean over 34-36 us,
+* after ready (about 20 us from en), top gain code, clock running, inputs quiet
+* behind the 2 kOhm + 1 pF source.  The 1 uA reference comes from its own source
+* and is not counted.  Also prints the outputs' DC level when active (design
+* review R10).
+
+.include "../spice/drosq.spice"
+.include "$ROOT/build/seq/drosq_seq.spice"
+
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vss vss 0 0
+vref vref 0 {vdd}
+iref vref ibias 1u
+
+ven enr 0 pwl(0 0 10u 0 10.002u {vdd})
+ren enr en 1k
+rg1 vdd g1 1k
+rg0 vdd g0 1k
+vclk clkr 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+rclk clkr clk 200
+
+vsp sp 0 0.9
+vsn sn 0 0.9
+rsp sp inp 2k
+rsn sn inn 2k
+csp inp 0 1p
+csn inn 0 1p
+
+xdut vdd vss inp inn en g1 g0 clk ibias outp outn ready drosq
+cop outp 0 2p
+con outn 0 2p
+crdy ready 0 100f
+
+.save i(vsup) v(outp) v(outn) v(ready)
+.tran 5n 36u 0 5n
+
+.meas tran off_a avg i(vsup) from=4u to=9u
+.meas tran active_a avg i(vsup) from=34u to=36u
+.meas tran ready_v find v(ready) at=36u
+.meas tran outp_dc_v avg v(outp) from=34u to=36u
+.meas tran outn_dc_v avg v(outn) from=34u to=36u
+.control
+run
+let off_ua = -off_a*1e6
+let active_ua = -active_a*1e6
+print off_ua active_ua
+.endc
+.end

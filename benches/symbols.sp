@@ -1,0 +1,63 @@
+* symbols: the whole macro with its sequencer decides eight 8-PSK symbols
+* Stimulus as the locked rows say: differential source of 2 kOhm + 1 pF per side;
+* 4 mV peak differential carrier with sidebands at +-250 kHz, each 6 dB below it,
+* the whole signal offset by +1 MHz (7 MHz); a 32 us preamble of symbol 0 from
+* enable, then eight symbols at 125 ksymbol/s, one of each 45-degree phase, with a
+* 90-degree step of the whole signal between the fourth and fifth; top gain;
+* 2 pF on each output; 16 MHz clock with 1 ns edges through 200 Ohm; supply
+* through 0.5 Ohm.  The post (model/phase.py) fits each symbol's last full
+* 250 kHz period and prints the figures.
+
+.include "../spice/drosq.spice"
+.include "$ROOT/build/seq/drosq_seq.spice"
+
+.param amp=4m fc=7meg fm=250k vcms=0.9
+
+* Supply and reference.  The 1 uA reference comes from its own source.
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vss vss 0 0
+vref vref 0 {vdd}
+iref vref ibias 1u
+
+* Enable at 1 us (2 ns edge, 1 kOhm); gain code 11 through 1 kOhm.
+ven enr 0 pwl(0 0 1u 0 1.002u {vdd})
+ren enr en 1k
+rg1 vdd g1 1k
+rg0 vdd g0 1k
+
+* 16 MHz clock, running from t = 0.
+vclk clkr 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+rclk clkr clk 200
+
+* Symbol phase theta (radians) and the whole-signal step phi.  Symbols start at
+* 33 us + 8 us k; symbol order 2 7 4 0 5 1 6 3 (in 45-degree units).
+vtheta th 0 pwl(0 0 33u 0 33.001u 1.5707963 41u 1.5707963 41.001u 5.4977871 49u 5.4977871 49.001u 3.1415927
++ 57u 3.1415927 57.001u 0 65u 0 65.001u 3.9269908 73u 3.9269908 73.001u 0.7853982 81u 0.7853982 81.001u 4.712389
++ 89u 4.712389 89.001u 2.3561945 100u 2.3561945)
+vphi ph 0 pwl(0 0 65u 0 65.001u 1.5707963 100u 1.5707963)
+
+* Differential EMF A (1 + cos(2 pi fm t + theta)) cos(2 pi fc t + phi): the carrier
+* and its two sidebands at phases +theta and -theta.
+bsp sp 0 v = {vcms} + 0.5*{amp}*(1 + cos(2*pi*{fm}*time + v(th)))*cos(2*pi*{fc}*time + v(ph))
+bsn sn 0 v = {vcms} - 0.5*{amp}*(1 + cos(2*pi*{fm}*time + v(th)))*cos(2*pi*{fc}*time + v(ph))
+rsp sp inp 2k
+rsn sn inn 2k
+csp inp 0 1p
+csn inn 0 1p
+
+xdut vdd vss inp inn en g1 g0 clk ibias outp outn ready drosq
+cop outp 0 2p
+con outn 0 2p
+crdy ready 0 100f
+
+.save v(outp) v(outn) v(ready)
+.tran 2n 97.5u 0 4n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata symbols.txt v(outp) v(outn) v(ready)
+.endc
+.end
