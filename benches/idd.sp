@@ -42,10 +42,6 @@ crdy ready 0 100f
 .meas tran ready_v find v(ready) at=36u
 .meas tran outp_dc_v avg v(outp) from=34u to=36u
 .meas tran outn_dc_v avg v(outn) from=34u to=36u
-.control
-run
-let off_ua = -off_a*1e6
-let active_ua = -active_a*1e6
-print off_ua active_ua
-.endc
+.meas tran off_ua param='-off_a*1e6'
+.meas tran active_ua param='-active_a*1e6'
 .end

@@ -52,10 +52,10 @@ con outn 0 2p
 crdy ready 0 100f
 
 .save v(outp) v(outn) v(ready)
-.tran 2n 97.5u 0 4n
 
+* The transient runs in .control, then writes the waveform for the post.
 .control
-run
+tran 2n 97.5u 0 4n
 set wr_singlescale
 set wr_vecnames
 wrdata symbols.txt v(outp) v(outn) v(ready)

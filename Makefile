@@ -1,0 +1,79 @@
+# DROSQ build.
+#   make            synthesise the sequencer and write its SPICE netlist of kit cells
+#   make test       the Python tests, the sequencer's Icarus bench, then signoff run
+#                   whole on every configuration in signoff/
+#   make demo       the whole macro at tt on the eight-symbol stimulus: each
+#                   symbol's phase and decision
+#   make seq-test   the sequencer's self-checking bench in Icarus
+
+PDK_ROOT ?= /opt/pdk
+PDK      ?= sky130A
+HD       := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+LIB      := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELLS    := $(HD)/spice/sky130_fd_sc_hd.spice
+PYTHON   ?= python3
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+SEQ      := build/seq
+SEQ_PORTS := vdd vss clk en por_ok bias_ok pon pon_b fs fs_b ready
+
+# abc hangs with a long TMPDIR.
+export TMPDIR := /tmp
+SHELL := bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all seq test pytest signoff demo seq-test clean
+all: seq
+seq: $(SEQ)/drosq_seq.spice
+
+# Flat gate netlist on the kit's cells: flops by dfflibmap, logic by abc.
+$(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
+	@mkdir -p $(SEQ)
+	$(YOSYS) -l $(SEQ)/yosys.log -q -p "\
+	  read_liberty -lib $(LIB); \
+	  read_slang rtl/drosq_seq.sv; \
+	  hierarchy -check -top drosq_seq; \
+	  synth -top drosq_seq -flatten; \
+	  dfflibmap -liberty $(LIB); \
+	  abc -liberty $(LIB); \
+	  opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  check -assert -noinit; \
+	  tee -o $(SEQ)/stat.txt stat -liberty $(LIB); \
+	  write_json $(SEQ)/drosq_seq.json; \
+	  write_verilog -noattr $(SEQ)/drosq_seq.v"
+
+$(SEQ)/drosq_seq.spice: $(SEQ)/drosq_seq.json tools/gl2spice.py
+	$(PYTHON) tools/gl2spice.py $< --lib $(CELLS) --top drosq_seq \
+	  --ports "$(SEQ_PORTS)" -o $@
+
+test: pytest seq-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, whole; a run that ends in SIGNOFF FAIL or ERROR stops make.
+signoff: all
+	@set -o pipefail; for c in $(CONFIGS); do \
+	  echo "=== signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.log || exit 1; \
+	done
+
+demo: all
+	signoff sim signoff/drosq.toml symbols --corner tt --out build/demo
+	@echo "=== each symbol's phase after the common rotation, and its decision (sent: 2 7 4 0 5 1 6 3)"
+	@$(PYTHON) model/phase.py build/demo/spec/symbols/tt/symbols.txt 1.8
+
+# The bench sets the timescale; the RTL inherits it (-Wno-timescale).
+seq-test: $(SEQ)/tb_drosq_seq.vvp
+	$(VVP) -N $<
+
+$(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
+	@mkdir -p $(SEQ)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s tb_drosq_seq \
+	  tests/seq/tb_drosq_seq.sv rtl/drosq_seq.sv $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+clean:
+	rm -rf build

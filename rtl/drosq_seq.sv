@@ -1,0 +1,88 @@
+// drosq_seq: start-up sequencer of the DROSQ IF back end.
+//
+// clk arrives already gated (clk AND en, a kit AND cell in the top netlist),
+// so nothing here toggles while en is low.
+//
+// Clear, asynchronous: NOT (en AND por_ok AND bias_ok). bias_ok is inside the
+// clear so that every loss and return of the reference current repeats the
+// whole sequence. While cleared: pon = fs = ready = 0, pon_b = fs_b = 1.
+//
+// After the clear lifts, a two-flop synchroniser of (en AND bias_ok) releases
+// the sequence on the clock:
+//   edge k        pon rises (and stays up), fs rises, the count starts at 0
+//   edge k+N_FS   fs falls            (N_FS  =  48: 3.0 us at 16 MHz)
+//   edge k+N_RDY  ready_q rises and the count stops (N_RDY = 304: 19 us)
+// ready = ready_q AND en AND bias_ok, so ready falls at once with en or with
+// the reference, without waiting for the clear to reach the flops. Once ready_q
+// is up, a kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the flops' clock.
+module drosq_seq #(
+    parameter int N_FS  = 48,   // fast-settle cycles from pon's rise
+    parameter int N_RDY = 304   // cycles from pon's rise to ready
+) (
+    input  logic clk,      // 16 MHz, gated by en in the top
+    input  logic en,       // asynchronous
+    input  logic por_ok,   // asynchronous, from drosq_bias
+    input  logic bias_ok,  // asynchronous, from drosq_bias
+    output logic pon,
+    output logic pon_b,
+    output logic fs,
+    output logic fs_b,
+    output logic ready
+);
+    localparam int CW = $clog2(N_RDY);  // 9 bits for 304: counts 0 .. N_RDY-1
+
+    logic          run;        // en AND bias_ok, the synchroniser's input
+    logic          clr_n;      // active-low asynchronous clear
+    logic          sync1, sync2;
+    logic          pon_q, fs_q, ready_q;
+    logic [CW-1:0] cnt;
+    logic          ready_n;    // the clock gate's enable
+
+    assign ready_n = ~ready_q;
+
+    assign run   = en & bias_ok;
+    assign clr_n = run & por_ok;
+
+    // Clock stop after ready: the kit's latch-based clock gate passes the clock
+    // to the flops only while ready_q is low, so nothing toggles once the macro
+    // is ready (about 3 uA of flop clocking saved). Every flop still clears
+    // asynchronously, and a clear brings ready_q low, which lets the clock back.
+    logic gclk;
+    sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(clk), .GATE(ready_n), .GCLK(gclk));
+
+    // Two-flop synchroniser: the clear lifts asynchronously, so the first flop
+    // may see its recovery time violated; the second gives it a cycle.
+    always_ff @(posedge gclk or negedge clr_n) begin
+        if (!clr_n) begin
+            sync1 <= 1'b0;
+            sync2 <= 1'b0;
+        end else begin
+            sync1 <= run;
+            sync2 <= sync1;
+        end
+    end
+
+    always_ff @(posedge gclk or negedge clr_n) begin
+        if (!clr_n) begin
+            pon_q   <= 1'b0;
+            fs_q    <= 1'b0;
+            ready_q <= 1'b0;
+            cnt     <= '0;
+        end else if (!pon_q) begin
+            if (sync2) begin
+                pon_q <= 1'b1;
+                fs_q  <= 1'b1;
+            end
+        end else if (!ready_q) begin
+            cnt <= cnt + 1'b1;
+            if (cnt == CW'(N_FS - 1))  fs_q    <= 1'b0;
+            if (cnt == CW'(N_RDY - 1)) ready_q <= 1'b1;
+        end
+    end
+
+    assign pon   = pon_q;
+    assign pon_b = ~pon_q;
+    assign fs    = fs_q;
+    assign fs_b  = ~fs_q;
+    assign ready = ready_q & run;
+endmodule
