@@ -2,28 +2,8 @@
 * .noise from the source EMF (differential: Vsp drives one side, Ens the other side as its
 * inverted copy, so the EMF is 2 v(Vsp)); 2 kOhm source resistors included. Prints vn_nv
 * (nV/rtHz) and the main contributors referred to the input. The default sparse solver
-* is used (KLU breaks .noise).
-
-.subckt bias_standin vdd vss vbp1 vbp2 vcm_ed
-XD1 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-I1 vbp1 vss 1u
-XC1 vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XD2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-I2 vbp2 vss 1u
-XC2 vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XD3 vcm_ed vcm_ed vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-I3 vdd vcm_ed 1u
-XC3 vcm_ed vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-.ends bias_standin
-* detector input: two lvt gates W=10 L=1 per side (follower and replica midpoint) + 50 fF
-.subckt edload inp inn vss
-XGP1 vss inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGP2 vss inp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGN1 vss inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XGN2 vss inn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-CP inp vss 50f
-CN inn vss 50f
-.ends edload
+* is used (KLU breaks .noise). The chain runs on the real drosq_bias and drives the real
+* detector and output followers (2 pF a side); their noise is in the total.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -45,21 +25,43 @@ Rsn esn inn 2k
 Csp inp 0 1p
 Csn inn 0 1p
 
-Xbias vdd vss vbp1 vbp2 vcm_ed bias_standin
+* bias: the reference current from its own supply, so it is not counted in vdd's current
+Vref vref 0 {vdd}
+Iib vref ibias 1u
+Ven en 0 {vdd}
+Vpon pon 0 {vdd}
+Vponb pon_b 0 0
+Xbias vdd vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
 Xacc0 vdd vss inp inn a0p a0n vcm1 fs fs_b drosq_acc_in
 Xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b hi lo drosq_nauta1
 Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 hi lo g1 g1_b drosq_nauta2
-Xacc2 vdd vss n2p n2n edp edn vcm_ed fs fs_b drosq_acc
-Xed edp edn vss edload
-cw_n1p n1p 0 20f
-cw_n1n n1n 0 20f
-cw_n2p n2p 0 20f
-cw_n2n n2n 0 20f
+Xacc2 vdd vss n2p n2n a2p a2n vcm_ed fs fs_b drosq_acc
+* detector and output followers: the chain's real load
+Xed vdd vss a2p a2n edp edn vbn_ed drosq_ed
+Xsf vdd vss edp edn outp outn vb_sf pon_b drosq_sf
+Clp outp 0 2p
+Cln outn 0 2p
+* estimated wire loads between blocks, as in spice/drosq.spice
+cw_a0p a0p 0 8f
+cw_a0n a0n 0 8f
+cw_n1p n1p 0 10f
+cw_n1n n1n 0 10f
+cw_a1p a1p 0 8f
+cw_a1n a1n 0 8f
+cw_n2p n2p 0 10f
+cw_n2n n2n 0 10f
+cw_a2p a2p 0 8f
+cw_a2n a2n 0 8f
+cw_edp edp 0 10f
+cw_edn edn 0 10f
+cw_vcm1 vcm1 0 8f
+cw_vcm2 vcm2 0 8f
+cw_vcmed vcm_ed 0 10f
 
 .control
 set num_threads=1
-noise v(edp, edn) vsp lin 1 6meg 6meg 1
+noise v(a2p, a2n) vsp lin 1 6meg 6meg 1
 setplot noise1
 * the differential EMF is 2 v(vsp); noise densities here are in V/rtHz
 let g = onoise_spectrum/inoise_spectrum/2

@@ -18,6 +18,22 @@
 * Gain select: sel6 low switches segments C, D from the signal to vcm (-6 dB), sel12 low
 * switches B, C, D (-12 dB). A deselected segment keeps its bias, so the current and
 * operating point stay put and each step is a width ratio.
+* Constant input admittance at every code: a selected segment loads the input with its
+* gate capacitance and its Miller part Cgd (1 + A), with A's phase as a conductance; a
+* deselected one hands neither to the input, and the stage's lower gain shrinks the
+* Miller part of the segments left on. The driver's load would then change with the
+* code (NAUTA1's output is capacitance-limited, so its gain rose ~1.7 dB when NAUTA2 went
+* to -12 dB). So each switchable segment has a dummy: a res_high_po in series with a MIM
+* to vss (a series R-C matches both the capacitance and the Miller conductance at 6 MHz),
+* switched onto the input by the segment's complement selects while the segment is out,
+* and held at vcm while it is in (no DC step at a code change, no noise at top code).
+* Moving steps between the stages was the other way out; it would only have moved the
+* code-dependent load, so the load is made constant instead.
+*   Sizes from the input admittance measured in the chain at 6 MHz (tt): all in 1.15 pF
+*   + 15.4 uS a side, sel6 low 0.51 pF + 3.8 uS, sel12 low 0.23 pF + 1.1 uS. Dummy b is
+*   the sel6-to-sel12 difference (300 fF, 23 kOhm), c and d each half the top-to-sel6
+*   difference (391 fF, 33 kOhm). Here the change loaded ACC0 and the 2 kOhm source:
+*   without them the NAUTA1 steps read 5.6 dB; with them 6.0-6.25 dB.
 .subckt drosq_nauta1 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100  $ 100 units: 100 uA rail
@@ -44,6 +60,24 @@ XHAd1 vcm sel12_b gad vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=
 XHAd2 vcm sel6_b gad vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ or sel6 low
 XP1Ad outn gad rail nw sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06  $ segment d: weak inversion
 XN1Ad outn gad vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=12 ad=5.08 as=5.08 pd=39.06 ps=39.06  $ lvt: low vcm for headroom
+* Inv1 input dummies: a series R-C to vss per switchable segment, switched onto inp while the
+* segment is out (held at vcm while it is in), so inp sees the same admittance at every code
+XYAb inp sel12_b yab vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy b in while b is out (~1 kOhm, in R)
+XZAb yab sel12 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while b is in
+XRAb yab zab vss sky130_fd_pr__res_high_po w=0.35 l=23  $ ~23 kOhm with the switch
+XCAb zab vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 300 fF
+XYAc1 inp sel12_b yac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy c in while c is out:
+XYAc2 inp sel6_b yac vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ at sel12 low or sel6 low
+XZAc1 yac sel12 mzac vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while c is in:
+XZAc2 mzac sel6 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sel12 and sel6 high
+XRAc yac zac vss sky130_fd_pr__res_high_po w=0.35 l=33.5  $ ~33 kOhm with the switch
+XCAc zac vss sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8  $ 391 fF
+XYAd1 inp sel12_b yad vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy d in while d is out:
+XYAd2 inp sel6_b yad vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ at sel12 low or sel6 low
+XZAd1 yad sel12 mzad vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while d is in:
+XZAd2 mzad sel6 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sel12 and sel6 high
+XRAd yad zad vss sky130_fd_pr__res_high_po w=0.35 l=33.5  $ ~33 kOhm with the switch
+XCAd zad vss sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8  $ 391 fF
 * Inv2: inn -> outp, four segments p 60/0.5 n 30/0.5 (total p 240, n 120); gm/I ~ 40/V, gate ~2 fF/um
 XP1Ba outp inn rail nw sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06  $ segment a: weak inversion
 XN1Ba outp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=12 ad=5.08 as=5.08 pd=39.06 ps=39.06  $ lvt: low vcm for headroom
@@ -63,6 +97,24 @@ XHBd1 vcm sel12_b gbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=
 XHBd2 vcm sel6_b gbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ or sel6 low
 XP1Bd outp gbd rail nw sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=10.15 as=10.15 pd=74.06 ps=74.06  $ segment d: weak inversion
 XN1Bd outp gbd vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=12 ad=5.08 as=5.08 pd=39.06 ps=39.06  $ lvt: low vcm for headroom
+* Inv2 input dummies: a series R-C to vss per switchable segment, switched onto inn while the
+* segment is out (held at vcm while it is in), so inn sees the same admittance at every code
+XYBb inn sel12_b ybb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy b in while b is out (~1 kOhm, in R)
+XZBb ybb sel12 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while b is in
+XRBb ybb zbb vss sky130_fd_pr__res_high_po w=0.35 l=23  $ ~23 kOhm with the switch
+XCBb zbb vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1  $ 300 fF
+XYBc1 inn sel12_b ybc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy c in while c is out:
+XYBc2 inn sel6_b ybc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ at sel12 low or sel6 low
+XZBc1 ybc sel12 mzbc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while c is in:
+XZBc2 mzbc sel6 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sel12 and sel6 high
+XRBc ybc zbc vss sky130_fd_pr__res_high_po w=0.35 l=33.5  $ ~33 kOhm with the switch
+XCBc zbc vss sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8  $ 391 fF
+XYBd1 inn sel12_b ybd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ dummy d in while d is out:
+XYBd2 inn sel6_b ybd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ at sel12 low or sel6 low
+XZBd1 ybd sel12 mzbd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ held at vcm while d is in:
+XZBd2 mzbd sel6 vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ sel12 and sel6 high
+XRBd ybd zbd vss sky130_fd_pr__res_high_po w=0.35 l=33.5  $ ~33 kOhm with the switch
+XCBd zbd vss sky130_fd_pr__cap_mim_m3_1 w=13.8 l=13.8  $ 391 fF
 * Inv3..Inv6: each half its own instance (own mismatch draw); WL >= 15 um2
 XP3 outp outp rail nw sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=21.75 as=21.75 pd=158.70 ps=158.70  $ Inv3 self-loaded on outp
 XN3 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=28 ad=10.88 as=10.88 pd=83.70 ps=83.70

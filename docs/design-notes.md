@@ -34,11 +34,26 @@ BENCH --corner CORNER` unless a note says otherwise.
   loop_gain 1 in the 20-sample mismatch run, with nominal L of 0.82-0.87. Cause:
   the plan's guard (outputs more than 20 mV apart read 1) fires on ordinary
   offset: the stage's DC differential gain is high and its output offset sigma
-  is 14-23 mV. Fix: in progress (see the stage bench).
+  is 14-23 mV. Fix: the stage bench measures each stage at its balanced operating
+  point, with a bench-side DC servo (an integrator inert at 100 kHz) that nulls
+  the differential output by a DC correction at the stage's inputs, as a trim
+  would; it prints that correction as offset_mv. The 20 mV guard stays, on the
+  servoed point. A stage whose true loop gain exceeds 1 still reads more than 1:
+  in a scratch run outside the product, NAUTA1 with W5/W3 = 1.29 stayed balanced
+  under the servo, Ydm was -80 to -126 uS and loop_gain read 1.33-1.41.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
-  steps down. Fix: in progress.
+  steps down (measured at 6 MHz, tt: NAUTA2's input is 540 fF + 5.8 uS a side at
+  the top code, 241 fF + 1.4 uS with sel6 low, 107 fF + 0.36 uS with sel12 low).
+  NAUTA1's own code moved ACC0's loss the same way, so steps 1 and 3 read 5.6 dB.
+  Fix: each switchable segment has a series res_high_po + MIM dummy to vss,
+  switched onto the input while the segment is out and held at vcm while it is
+  in, sized from the measured differences (capacitance and Miller conductance):
+  steps 5.90-6.25 dB at the three corners (ac bench).
+- **The stage bench slowed to about 45 s a sample.** Cause: the DC sweeps for
+  swing1db_mv solved the whole chain with the servo at every point. Fix: the
+  servos are off during the sweeps, which stop at 20 mV a side.
 
 ## Detector, followers, bias
 
@@ -68,3 +83,29 @@ BENCH --corner CORNER` unless a note says otherwise.
   there is no atan2 (cph serves); vectors do not survive reset and a new
   analysis, so values are kept in variables; a save list hides v(vdd) unless it
   is listed.
+
+## Sequencer and whole-macro simulation
+
+- **Counter skipped counts on transistors at ff_hot** (fs never fell, ready never
+  rose in the idd bench, while the RTL and the gate-level Verilog passed in
+  Icarus). Cause: ngspice's default reltol (1e-3) let the time step run over the
+  flops' internal edges, so master and slave resolved wrongly: a numerical
+  failure, not a logic one. With reltol = 1e-4 the same netlist counts 0, 2, 4, 6
+  at every other edge as it should (a seq-only deck, ff_hot). Fix: the
+  configuration keeps reltol = 1e-4 for every simulation.
+- **Whole-macro runs too slow for CI.** 14 us of the macro took 267 s (reltol
+  1e-4), and the 16 MHz clock kept all 14 flops toggling for the whole run.
+  Fix: a kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the sequencer stops the
+  flops' clock once ready_q is up; this also saves about 3 uA after ready.
+- **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
+  .control block first and then the deck's own .tran, so a `run` in .control
+  doubled the run. Fix: the symbols bench runs its transient only in .control;
+  the idd bench has no .control and takes its figures with .meas.
+- **Yosys's check failed** ("wire used but has no driver"). Cause: the kit cells
+  were unknown, so their pin directions were missing. Fix: read_liberty -lib
+  first.
+- **False unknowns in Icarus.** Cause: Icarus 13's $isunknown on a concatenation
+  returned 1 for known bits. Fix: test the XOR reduction against 1'bx.
+- **Order-dependent failures in the Icarus bench.** Cause: inputs changed in the
+  same time step as a clock edge or a sample. Fix: inputs change at least 5 ns
+  from any edge; sampling is 2 ns after each edge.
