@@ -17,6 +17,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 SEQ      := build/seq
+# Low-power-flow isolation and special cells are not general logic; the flow's
+# platform keeps them out too.
+DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe_*'
 SEQ_PORTS := vdd vss clk en por_ok bias_ok pon pon_b fs fs_b ready
 
 # abc hangs with a long TMPDIR.
@@ -36,8 +39,8 @@ $(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
 	  read_slang rtl/drosq_seq.sv; \
 	  hierarchy -check -top drosq_seq; \
 	  synth -top drosq_seq -flatten; \
-	  dfflibmap -liberty $(LIB); \
-	  abc -liberty $(LIB); \
+	  dfflibmap -liberty $(LIB) $(DONT_USE); \
+	  abc -liberty $(LIB) $(DONT_USE); \
 	  opt_clean -purge; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  check -assert -noinit; \

@@ -1,6 +1,6 @@
 * idd: supply current of the whole macro, disabled and active
 * en low for 10 us with the 16 MHz clock running, then en high past ready.
-* off_ua: mean vdd current over 4-9 us (en low); active_ua: mean over 34-36 us,
+* off_ua: mean vdd current over 4-9 us (en low); active_ua: mean over 30.5-32 us,
 * after ready (about 20 us from en), top gain code, clock running, inputs quiet
 * behind the 2 kOhm + 1 pF source.  The 1 uA reference comes from its own source
 * and is not counted.  Also prints the outputs' DC level when active (design
@@ -35,13 +35,13 @@ con outn 0 2p
 crdy ready 0 100f
 
 .save i(vsup) v(outp) v(outn) v(ready)
-.tran 5n 36u 0 5n
+.tran 5n 32u 0 5n
 
 .meas tran off_a avg i(vsup) from=4u to=9u
-.meas tran active_a avg i(vsup) from=34u to=36u
-.meas tran ready_v find v(ready) at=36u
-.meas tran outp_dc_v avg v(outp) from=34u to=36u
-.meas tran outn_dc_v avg v(outn) from=34u to=36u
+.meas tran active_a avg i(vsup) from=30.5u to=32u
+.meas tran ready_v find v(ready) at=32u
+.meas tran outp_dc_v avg v(outp) from=30.5u to=32u
+.meas tran outn_dc_v avg v(outn) from=30.5u to=32u
 .meas tran off_ua param='-off_a*1e6'
 .meas tran active_ua param='-active_a*1e6'
 .end

@@ -55,7 +55,7 @@ crdy ready 0 100f
 
 * The transient runs in .control, then writes the waveform for the post.
 .control
-tran 2n 97.5u 0 4n
+tran 2n 97.5u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata symbols.txt v(outp) v(outn) v(ready)

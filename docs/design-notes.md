@@ -88,11 +88,17 @@ BENCH --corner CORNER` unless a note says otherwise.
 
 - **Counter skipped counts on transistors at ff_hot** (fs never fell, ready never
   rose in the idd bench, while the RTL and the gate-level Verilog passed in
-  Icarus). Cause: ngspice's default reltol (1e-3) let the time step run over the
-  flops' internal edges, so master and slave resolved wrongly: a numerical
-  failure, not a logic one. With reltol = 1e-4 the same netlist counts 0, 2, 4, 6
-  at every other edge as it should (a seq-only deck, ff_hot). Fix: the
-  configuration keeps reltol = 1e-4 for every simulation.
+  Icarus). The flops changed state at the falling clock edge. Cause: the kit's
+  SPICE netlists of the standard cells carry no junction areas and no wiring
+  capacitance, so the flops' internal nodes were nearly bare and raced through;
+  a tighter reltol (1e-4) hid it at a 2.4x cost in run time. Fix: every kit cell
+  of the sequencer and the top is simulated from the kit's own layout, extracted
+  with capacitance ([[cell]] entries with parasitics = "c"; tests/test_config.py
+  checks that none is missed); with that, the counter counts 0 to 15 in order at
+  ngspice's default tolerances (seq-only deck, ff_hot, 3 us).
+- **Synthesis used low-power-flow cells** (lpflow_inputiso1p, lpflow_isobufsrc).
+  Cause: abc maps to any cell of the Liberty. Fix: lpflow and probe cells are
+  dont_use in synthesis, as in the flow's platform.
 - **Whole-macro runs too slow for CI.** 14 us of the macro took 267 s (reltol
   1e-4), and the 16 MHz clock kept all 14 flops toggling for the whole run.
   Fix: a kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the sequencer stops the
