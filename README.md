@@ -30,7 +30,52 @@ NAUTA1 by 6 dB, g1 low steps NAUTA2 by 12 dB.
 
 ## Results
 
-RESULTS-TABLE
+All figures are from the schematic (no block is drawn yet): the leaf blocks'
+hand-written SPICE with junction areas and estimated wire loads, the kit's
+standard cells from their extracted layouts. Each comes from the named bench of
+`signoff/drosq.toml`, as `signoff run signoff/drosq.toml` runs it in CI (and as
+`signoff sim signoff/drosq.toml BENCH --corner C` runs one corner), worst over
+the corners tt, ss_cold and ff_hot and, where a row has samples, over 20
+fixed-seed mismatch samples at each. "Met" means met at every corner the row
+names; a row not met stands in `signoff/pending` with its figure.
+
+| row | figure (worst) | limit | met | source |
+|---|---|---|---|---|
+SYMBOLS-ROWS
+| gain | 36.96 dB (ff_hot); 38.16 tt, 38.74 ss_cold | >= 36 dB | yes | schematic, bench ac |
+| gain_steps | 5.90 to 6.25 dB | 5..7 dB | yes | schematic, bench ac |
+| noise | 14.41 nV/rtHz (ff_hot); 12.72 tt, 11.45 ss_cold | <= 15 | yes | schematic, bench noise (.noise) |
+| psrr | 54.9 dB (ss_cold, sample 6) | >= 30 dB | yes | schematic, bench psrr, 20 samples a corner |
+| psrr_stretch | 54.9 dB | >= 40 dB (stretch) | yes | as psrr |
+| cm_gain | -1.11 dB (ss_cold, nominal) | <= 0 dB | yes | schematic, bench stage |
+| stability | 0.908 (ss_cold, sample 3) | <= 0.95 | yes | schematic, bench stage, 20 samples a corner |
+IDD-ROWS
+| model_agreement | - | <= 1.5 dB | not built | pending: the model |
+| model_evm | - | <= 12 % (stretch) | not built | pending: the model |
+| sequencer_bench | 0 failures | 0 | yes | Icarus, bench seq (tests/seq) |
+| sequencer_reset | 0 unknown outputs | 0 | yes | Icarus, bench seq |
+| sequencer_setup, _hold, _route | - | >= 0 ns, 0 | not built | pending: the flow |
+
+The project's own rows (design review and its second reading):
+
+| row | figure (worst) | limit | met | source |
+|---|---|---|---|---|
+| ed_cm_rejection (R4) | 13.5 dB (ff_hot); 14.0 tt, 15.0 ss_cold | >= 12 dB | yes | schematic, bench ed |
+| out_dc_high, out_dc_low (R10) | 1.187 V (ss_cold), 0.911 V (ff_hot) | 0.4..1.2 V | yes | schematic, bench ed |
+| sf_headroom (R10) | 0.43 V (ss_cold) | >= 0.15 V | yes | schematic, bench ed |
+| por_slow_ramp (second review, case 1) | 1.18 V (ff_hot) to 1.36 V (ss_cold) | 1.0..1.55 V | yes | schematic, bench bias |
+| bias_ok_hysteresis (case 2) | 0.088 uA (ss_cold) | >= 0.05 uA | yes | schematic, bench bias |
+
+Printed, not gated: each stage's output swing at 1 dB compression (bench
+stage, swing1db_mv: 79 to 100 mV nominal), the noise contributors (bench noise:
+source 8.1, NAUTA1 input 6.5, NAUTA1 loads 6.9 nV/rtHz at tt), each symbol's
+phase and decision, the outputs' DC level (benches symbols and idd).
+
+Known weaknesses, not rows: the rail source of each Nauta stage keeps 0.18 V at
+ss_cold against the plan's 0.2 V; in the mismatch run the stages' common-mode
+gain reaches +0.65 dB in its worst sample (the row is judged on the nominal
+circuit, -1.11 dB); the detector's common-mode rejection is 13.5 to 15 dB for a
+common-mode tone as large as the envelope tone.
 
 ## Tools
 
