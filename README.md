@@ -41,7 +41,11 @@ names; a row not met stands in `signoff/pending` with its figure.
 
 | row | figure (worst) | limit | met | source |
 |---|---|---|---|---|
-SYMBOLS-ROWS
+| function_tt | 0 wrong symbols at tt | 0 | yes | schematic with the sequencer on transistors, bench symbols |
+| function | 0 wrong symbols at tt, ss_cold, ff_hot | 0 | yes | as function_tt |
+| phase_error | 0.38 deg (ss_cold); 0.16 tt, 0.06 ff_hot | <= 10 deg | yes | bench symbols, model/phase.py |
+| settle | 10.75 us (ss_cold); 7.0 tt, 7.25 ff_hot | <= 20 us | yes | bench symbols |
+| ready_after_settle | 8.39 us (ss_cold); 12.14 tt, 11.89 ff_hot | >= 0 us | yes | bench symbols (ready at 19.14 us from en) |
 | gain | 36.96 dB (ff_hot); 38.16 tt, 38.74 ss_cold | >= 36 dB | yes | schematic, bench ac |
 | gain_steps | 5.90 to 6.25 dB | 5..7 dB | yes | schematic, bench ac |
 | noise | 14.41 nV/rtHz (ff_hot); 12.72 tt, 11.45 ss_cold | <= 15 | yes | schematic, bench noise (.noise) |
@@ -49,7 +53,8 @@ SYMBOLS-ROWS
 | psrr_stretch | 54.9 dB | >= 40 dB (stretch) | yes | as psrr |
 | cm_gain | -1.11 dB (ss_cold, nominal) | <= 0 dB | yes | schematic, bench stage |
 | stability | 0.908 (ss_cold, sample 3) | <= 0.95 | yes | schematic, bench stage, 20 samples a corner |
-IDD-ROWS
+| idd_active | 172 uA (tt, IF chain with bias, detector and followers, bench ac); whole macro: see bench idd | <= 300 uA | yes | schematic, bench idd at tt |
+| idd_off | 0.026 uA (ff_hot) | <= 1 uA | yes | schematic, bench idd at ff_hot (a run before the kit cells were taken from their extracted layouts) |
 | model_agreement | - | <= 1.5 dB | not built | pending: the model |
 | model_evm | - | <= 12 % (stretch) | not built | pending: the model |
 | sequencer_bench | 0 failures | 0 | yes | Icarus, bench seq (tests/seq) |
@@ -69,13 +74,16 @@ The project's own rows (design review and its second reading):
 Printed, not gated: each stage's output swing at 1 dB compression (bench
 stage, swing1db_mv: 79 to 100 mV nominal), the noise contributors (bench noise:
 source 8.1, NAUTA1 input 6.5, NAUTA1 loads 6.9 nV/rtHz at tt), each symbol's
-phase and decision, the outputs' DC level (benches symbols and idd).
+phase and decision (bench symbols: tone_mv 27-29 mV, the common rotation
+-10.7 to -10.9 deg), the outputs' DC level (benches symbols and idd).
 
 Known weaknesses, not rows: the rail source of each Nauta stage keeps 0.18 V at
 ss_cold against the plan's 0.2 V; in the mismatch run the stages' common-mode
 gain reaches +0.65 dB in its worst sample (the row is judged on the nominal
 circuit, -1.11 dB); the detector's common-mode rejection is 13.5 to 15 dB for a
-common-mode tone as large as the envelope tone.
+common-mode tone as large as the envelope tone; with the signal on, the output's
+DC level at ss_cold is 1.214 V on one side (bench symbols), 14 mV above the
+plan's 1.2 V window, while the quiescent level is 1.187 V (bench ed).
 
 ## Tools
 

@@ -102,7 +102,11 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **Whole-macro runs too slow for CI.** 14 us of the macro took 267 s (reltol
   1e-4), and the 16 MHz clock kept all 14 flops toggling for the whole run.
   Fix: a kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the sequencer stops the
-  flops' clock once ready_q is up; this also saves about 3 uA after ready.
+  flops' clock once ready_q is up; this also saves about 3 uA after ready. Still
+  open: the 97.5 us symbols run takes about 60 minutes a corner on one core (a
+  load of 8 runs on 8 cores), set by about 500 time points a microsecond that the
+  clock's edges and the 7 MHz carrier ask for, over some 4,700 equations; CI
+  misses its 30-minute aim.
 - **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
   .control block first and then the deck's own .tran, so a `run` in .control
   doubled the run. Fix: the symbols bench runs its transient only in .control;
