@@ -2,7 +2,7 @@
 * one cell used twice. Per side: MIM coupling cap, res_high_po bias resistor to vcm
 * (NAUTA2's replica vcm for ACC1, vcm_ed for ACC2), NMOS fast-settle switch to vcm
 * on fs, half-size dummy on fs_b for charge cancellation.
-* Sizes: NAUTA2's input is ~0.75 pF with Miller at top code (the larger of the two
+* Sizes: NAUTA2's input is 0.54 pF with Miller at top code, measured at 6 MHz (the larger of the two
 *   loads; the detector input is ~0.2 pF): 10 pF is >= 10x, loss ~0.6 dB.
 *   282 kOhm: corner ~65 kHz, far under 6 MHz - 250 kHz. After fs the node sits at
 *   vcm and only the switch's charge step remains (< 1 mV into 10 pF).

@@ -1,5 +1,5 @@
 * drosq_nauta2: second IF stage, 45 uA rail: as small as the WL >= 15 um2 floor of its Inv3..Inv6
-* NMOS allows (0.44 of NAUTA1), so its input (~1 pF with Miller) loads ACC1 lightly
+* NMOS allows (0.44 of NAUTA1), so its input (0.54 pF a side with Miller, measured at 6 MHz) loads ACC1 lightly
 * Nauta's transconductor: six CMOS inverters (pfet_01v8 over nfet_01v8_lvt) on one
 * supply rail 'rail', fed by one pfet_01v8 current source from vdd (gate vbp). The rail
 * settles where the inverters draw that current, so bias is set by current, and the
