@@ -33,8 +33,9 @@ NAUTA1 by 6 dB, g1 low steps NAUTA2 by 12 dB.
 All figures are from the schematic (no block is drawn yet): the leaf blocks'
 hand-written SPICE with junction areas and estimated wire loads, the kit's
 standard cells from their extracted layouts. Each comes from the named bench of
-`signoff/drosq.toml`, as `signoff run signoff/drosq.toml` runs it in CI (and as
-`signoff sim signoff/drosq.toml BENCH --corner C` runs one corner), worst over
+`signoff/drosq.toml`, from `signoff run signoff/drosq.toml` in a fresh clone as
+CI runs it (the symbols figures from `signoff sim signoff/drosq.toml symbols
+--corner C` on the same circuit), worst over
 the corners tt, ss_cold and ff_hot and, where a row has samples, over 20
 fixed-seed mismatch samples at each. "Met" means met at every corner the row
 names; a row not met stands in `signoff/pending` with its figure.
@@ -53,8 +54,8 @@ names; a row not met stands in `signoff/pending` with its figure.
 | psrr_stretch | 54.9 dB | >= 40 dB (stretch) | yes | as psrr |
 | cm_gain | -1.11 dB (ss_cold, nominal) | <= 0 dB | yes | schematic, bench stage |
 | stability | 0.908 (ss_cold, sample 3) | <= 0.95 | yes | schematic, bench stage, 20 samples a corner |
-| idd_active | 172 uA (tt, IF chain with bias, detector and followers, bench ac); whole macro: see bench idd | <= 300 uA | yes | schematic, bench idd at tt |
-| idd_off | 0.026 uA (ff_hot) | <= 1 uA | yes | schematic, bench idd at ff_hot (a run before the kit cells were taken from their extracted layouts) |
+| idd_active | 172.6 uA (tt), after ready, clock running | <= 300 uA | yes | schematic, bench idd at tt |
+| idd_off | 0.027 uA (ff_hot), en low, clock running | <= 1 uA | yes | schematic, bench idd at ff_hot |
 | model_agreement | - | <= 1.5 dB | not built | pending: the model |
 | model_evm | - | <= 12 % (stretch) | not built | pending: the model |
 | sequencer_bench | 0 failures | 0 | yes | Icarus, bench seq (tests/seq) |
