@@ -98,7 +98,7 @@ list of what is not met, `signoff/pending`.
 
 - `make demo`: runs the whole macro with its sequencer at tt on the
   eight-symbol stimulus (bench symbols) and prints each symbol's phase and
-  decision.
+  decision (one 97.5 us transient of the whole macro: about an hour on one core).
 - `make test`: the Python tests, the sequencer's Icarus bench, then
   `signoff run` whole on every configuration in signoff/.
 - `make`: synthesises the sequencer with Yosys to sky130_fd_sc_hd and writes its
