@@ -68,7 +68,7 @@ XN4 vbn_ed vbn_ed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 XZ4 vbn_ed pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ line to vss while pon low
 XC4 vbn_ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: tails' gate stays put under kick
 
-* --- vcm_ed: 2 uA from vb_sf into an lvt follower replica over 75 kOhm ----------
+* --- vcm_ed: 2 uA from vb_sf into an lvt follower replica over ~90 kOhm ---------
 XP5 vcm_ed vb_sf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 2 units: 2 uA
 XN5 vcm_ed vcm_ed xcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ two ED followers at 1 uA each
 XR5 xcm vss vss sky130_fd_pr__res_high_po w=0.35 l=90  $ ~90 kOhm: 0.18 V, the ED tail's headroom
