@@ -1,0 +1,185 @@
+DROSQ design review table
+=========================
+
+Every finding of every review of DROSQ: the plan's review ("DROSQ design review
+of the plan", R1-R10), its second reading ("Cases from a second review of the
+plan", S1-S2), and the review of the first landing ("Review of the first
+landing", D1-D7). Each row gives the failing case, its severity, the fix (or the
+reason for none), the test or run that covers it, and its status with the run
+that gave the figure. Figures are from the schematic unless the row says
+extracted. Severity: S serious (a row fails or cannot be trusted), M moderate
+(no margin left for what comes next), m minor.
+
+"Open" means the test is not built or does not pass yet; every open row also
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 22 20
+
+   * - id
+     - failing case
+     - sev.
+     - fix, or reason for none
+     - test or run
+     - status
+   * - R1
+     - NAUTA2 as NAUTA1's copy loads ACC1 with 0.3-0.55 pF (Miller included):
+       gain 33-35 dB at corners, middle step about 4 dB
+     - S
+     - NAUTA2 its own smaller cell; coupling capacitors at least 10x the input
+       they drive; switched R-C input dummies keep each stage's input
+       admittance the same at every gain code
+     - rows gain and gain_steps at every corner (bench ac, all four codes)
+     - closed on the schematic (bench ac): see README results
+   * - R2
+     - NMOS-only rails cannot swing: the chain would be a hard limiter
+     - S
+     - Nauta's six CMOS inverters on one current-fed rail
+     - bench stage prints swing1db_mv; bench symbols prints tone_mv
+     - closed on the schematic (bench stage, bench symbols)
+   * - R3
+     - noise about 15.5 nV/rtHz at ff_hot (row 15)
+     - S
+     - inverter gm of both devices; NAUTA1 gm1 >= 0.75 mS a side at 85 C; ACC0
+       >= 6 pF with >= 270 kOhm; noise budgeted at 85 C
+     - row noise at every corner; bench noise prints its contributors
+     - closed on the schematic (bench noise); budget margin: see D3
+   * - R4
+     - a clipped NAUTA2 output's common-mode wave passes the detector: tone
+       10-25 mV instead of about 200 mV
+     - S
+     - replica gates at the inputs' own common mode, through a compensated
+       R-C divider (a capacitive tap held through a resistor would lose the
+       250 kHz common mode)
+     - project row ed_cm_rejection (bench ed, >= 12 dB)
+     - closed on the schematic (bench ed)
+   * - R5
+     - the cross-coupled pair latches in a mismatch sample; a latched sample
+       reads a small loop gain and passes falsely
+     - S
+     - Inv3..Inv6 devices WL >= 15 um2, separate instances, nominal L about
+       0.87; the stage bench reads a latched stage as loop_gain >= 1
+     - row stability, 20 samples at every corner, at the stage's own
+       operating point (see D1)
+     - see D1
+   * - R6
+     - power-up with en already high: flops start at random, ready may rise
+       with the bias off
+     - S
+     - power-on clear por_ok in drosq_bias; sequencer clear NOT(en AND por_ok
+       AND bias_ok)
+     - Icarus case with en high from time 0 (bench seq); whole-macro
+       supply-ramp run, 10 us ramp with en high, ss_cold and ff_hot (make
+       target, recorded)
+     - logic case closed (bench seq, 0 failures); whole-macro run open
+   * - R7
+     - ibias 10 us late: ready rises before the output settles; with no ibias
+       ready rises on a dead output
+     - S
+     - bias_ok from drosq_bias; counting starts after bias_ok; ready = ready_q
+       AND en AND bias_ok
+     - Icarus cases (bench seq); whole-macro runs with ibias 10 us late and
+       absent (make target, recorded)
+     - logic cases closed (bench seq, 0 failures); whole-macro runs open
+   * - R8
+     - settle read in 4 us steps: a corner settling at 16.1 us reads 20
+     - M
+     - a sliding one-period window stepped every 0.25 us
+     - pytest of the measurement on a known step (tests/test_phase.py); rows
+       settle and ready_after_settle
+     - closed (pytest; bench symbols)
+   * - R9
+     - a flow buffers the clock ahead of the gate: 0.3-0.6 uA while disabled
+     - M
+     - the clock gate is a kit AND in the top netlist, outside the
+       synthesised block; whole-macro decks use the routed netlist once the
+       flow exists
+     - row idd_off at ff_hot on the routed netlist
+     - open: the flow is not built; idd_off is judged on the synthesised
+       netlist
+   * - R10
+     - a PMOS follower leaves about 0.2 V for its current source at ss_cold
+     - M
+     - output DC within 0.4-1.2 V and >= 0.15 V across every follower device
+       at ss_cold
+     - project rows out_dc_high, out_dc_low, sf_headroom (bench ed); benches
+       symbols and idd print the outputs' DC level
+     - quiescent level closed (bench ed); with the signal on, one output sat
+       14 mV above 1.2 V at ss_cold in the first landing's symbols run (a
+       plan window, not a row)
+   * - S1
+     - an RC power-on clear gives no clear on a slow supply ramp (0 to 1.8 V
+       in 1 ms, en high)
+     - S
+     - the por RC is held discharged until a supply detector, powered only
+       while en is high, sees enough vdd for the logic
+     - project row por_slow_ramp (bench bias, 1 ms ramp, 1.0-1.55 V)
+     - closed on the schematic (bench bias); the supply detector has no
+       hysteresis of its own
+   * - S2
+     - after a loss of the reference current, ready returns at once without a
+       new fast-settle
+     - S
+     - clear = NOT(en AND por_ok AND bias_ok), bias_ok with hysteresis
+     - project row bias_ok_hysteresis (bench bias); Icarus cases of a loss
+       while ready, during fast-settle and during the count (bench seq)
+     - closed (bench bias; bench seq, 0 failures)
+   * - D1
+     - the stage figures came from an operating point that an ideal bench
+       servo balanced; at the macro's own point, ss_cold, 20 samples, NAUTA2's
+       common-mode gain exceeded 0 dB in 7 of 19 samples (worst +3.1 dB) and
+       its outputs sat up to 61 mV apart
+     - S
+     - the stage bench measures at the operating point that the macro's own
+       bias and couplings give; the circuit is mended, not the bench
+     - rows cm_gain and stability, 20 samples at every corner; project row on
+       each stage's untrimmed output split against its 1 dB swing
+     - open
+   * - D2
+     - the whole-macro transient cost about 60 min of one core a corner;
+       ``.ci/run`` took about 65 min (aim 30, limit 120)
+     - S
+     - profile, then cut the run without losing the kit cells as transistors,
+       real clock edges or the stimulus
+     - CI wall time in the README, on 8 cores and once on 2
+     - open
+   * - D3
+     - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
+       (budget <= 13.5), before any parasitic
+     - M
+     - restore the budgets on the schematic before drawing
+     - rows gain and noise at every corner, on the extracted stages;
+       ``make crossings``
+     - open
+   * - D4
+     - at the 4 mV carrier and top gain the chain runs far into compression;
+       no gain code's input range is known
+     - M
+     - the model carries compression; the datasheet gives each code's input
+       range
+     - datasheet table from the model, with transistor points per code
+     - open (comes with the model)
+   * - D5
+     - the review table lacked severities and stood in another file and format
+     - m
+     - this table
+     - this file
+     - closed
+   * - D6
+     - ``.ci/run`` checked ngspice, yosys and signoff, but not iverilog and vvp
+     - m
+     - ``.ci/run`` checks every tool that the run uses and stops at once with
+       a clear message when one is missing
+     - ``.ci/run``
+     - closed
+   * - D7
+     - where the chain is not compressed, the tone's amplitude creeps for
+       10-15 us after fast-settle: ready's margin 3.9-5.6 us at tt instead of
+       12.1 us
+     - M
+     - find the slow mechanism and remove it, or count ready from the worst
+       case with margin
+     - settle and ready margin at the low end of the input range and at both
+       carrier offsets, ss_cold and ff_hot (make target, recorded)
+     - open

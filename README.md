@@ -110,5 +110,5 @@ list of what is not met, `signoff/pending`.
 `spice/` one block a file and the top; `rtl/` the sequencer; `benches/` plain
 ngspice decks; `model/` the phase measurement (`model/phase.py`); `tools/` the
 gate-netlist-to-SPICE writer; `tests/` pytest and the sequencer's Icarus bench;
-`signoff/` the configuration, the locked limits copy and `pending`; `docs/` the
+`signoff/` the configuration, the locked limits copy and `pending`; `doc/` the
 design notes and the review table.
