@@ -1,5 +1,6 @@
 # DROSQ build.
-#   make            synthesise the sequencer and write its SPICE netlist of kit cells
+#   make            synthesise the sequencer and write its SPICE netlist of kit cells;
+#                   draw the layouts (build/layout/*.gds, layout/Makefile)
 #   make test       the Python tests, the sequencer's Icarus bench, then signoff run
 #                   whole on every configuration in signoff/
 #   make demo       the whole macro at tt on the eight-symbol stimulus: each
@@ -27,9 +28,13 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq test pytest signoff demo seq-test clean
-all: seq
+.PHONY: all seq layout test pytest signoff demo seq-test clean
+all: seq layout
 seq: $(SEQ)/drosq_seq.spice
+
+# Drawn blocks: Magic Tcl from the kit's device generators (layout/).
+layout:
+	$(MAKE) -C layout
 
 # Flat gate netlist on the kit's cells: flops by dfflibmap, logic by abc.
 $(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile

@@ -22,6 +22,9 @@
 * 0.3 V at edp (0.24 V/us).
 * Input load: the follower gates are bootstrapped (~10 fF each); the tap is
 * 0.2 pF per side to the differential ground and 1 MOhm differential.
+* Layout: layout/drosq_ed.tcl draws this cell from the kit's generators; its
+* wiring capacitance comes from the extraction, so no estimated wire loads stand
+* here (they stood at 10 fF on edp and edn and 5 fF on mid before the layout).
 .subckt drosq_ed vdd vss inp inn edp edn vbn
 XFP vdd inp edp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ follower p: 1 uA, weak inversion (Vgs ~0.47 V tt)
 XFN vdd inn edp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ follower n
@@ -35,7 +38,4 @@ XKP inp mid vss sky130_fd_pr__res_high_po w=0.35 l=540  $ CM tap, ~500 kOhm
 XKN inn mid vss sky130_fd_pr__res_high_po w=0.35 l=540  $ CM tap, equal
 XQP inp mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF: keeps the tap flat above the R-C corner
 XQN inn mid sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ equal
-cw_edp edp vss 10f
-cw_edn edn vss 10f
-cw_mid mid vss 5f
 .ends drosq_ed
