@@ -21,7 +21,7 @@ SEQ      := build/seq
 # Low-power-flow isolation and special cells are not general logic; the flow's
 # platform keeps them out too.
 DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe_*'
-SEQ_PORTS := vdd vss clk en por_ok bias_ok pon pon_b fs fs_b ready
+SEQ_PORTS := vdd vss clk en por_ok bias_ok pon pon_b fs fs_b ready clk_on
 
 # abc hangs with a long TMPDIR.
 export TMPDIR := /tmp

@@ -34,8 +34,11 @@ cop outp 0 2p
 con outn 0 2p
 crdy ready 0 100f
 
+* KLU and a 20 ns largest step, as in the symbols bench; every clock edge is a
+* breakpoint of the PULSE source.
+.option klu
 .save i(vsup) v(outp) v(outn) v(ready)
-.tran 5n 32u 0 5n
+.tran 10n 32u 0 20n
 
 .meas tran off_a avg i(vsup) from=4u to=9u
 .meas tran active_a avg i(vsup) from=30.5u to=32u

@@ -7,6 +7,10 @@
 * 2 pF on each output; 16 MHz clock with 1 ns edges through 200 Ohm; supply
 * through 0.5 Ohm.  The post (model/phase.py) fits each symbol's last full
 * 250 kHz period and prints the figures.
+* Solver: KLU (the default sparse solver spent a third of the run factoring);
+* largest step 20 ns, 7 per carrier period: against a 5 ns step the tone moved
+* 0.6% and its phase 0.01 deg (profile in the design notes). Every clock edge
+* is still a breakpoint of the PULSE source.
 
 .include "../spice/drosq.spice"
 .include "$ROOT/build/seq/drosq_seq.spice"
@@ -54,8 +58,9 @@ crdy ready 0 100f
 .save v(outp) v(outn) v(ready)
 
 * The transient runs in .control, then writes the waveform for the post.
+.option klu
 .control
-tran 2n 97.5u 0 5n
+tran 10n 97.5u 0 20n
 set wr_singlescale
 set wr_vecnames
 wrdata symbols.txt v(outp) v(outn) v(ready)

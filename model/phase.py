@@ -119,20 +119,23 @@ def worst(errors):
     return max(abs(e) for e in errors)
 
 
-def settle_time(time, value, t_en=T_EN):
+def settle_time(time, value, t_en=T_EN, end=None):
     """Enable to the end of the last sliding window outside +-1 dB of the final amplitude.
 
-    Windows of one period start at enable and step by STEP up to the preamble's
-    end; the final amplitude is that of the preamble's last two periods.  With
-    no window outside, the answer is the first window's end (one period).
+    Windows of one period start at enable and step by STEP up to `end` (the
+    preamble's end by default); the final amplitude is that of the last two
+    periods before `end`.  With no window outside, the answer is the first
+    window's end (one period).
     """
-    end = t_en + T_PREAMBLE
+    end = t_en + T_PREAMBLE if end is None else end
+    if end - t_en < 3 * PERIOD:
+        raise MeasureError("the steady tone is shorter than three periods")
     final = fit_tone(time, value, end - 2 * PERIOD, end)[0]
     if final <= 0:
-        raise MeasureError("no 250 kHz tone at the preamble's end")
+        raise MeasureError("no 250 kHz tone at the steady tone's end")
     low, high = final * 10 ** (-1 / 20), final * 10 ** (1 / 20)
     settled = PERIOD
-    for n in range(int(round((T_PREAMBLE - PERIOD) / STEP)) + 1):
+    for n in range(int(round((end - t_en - PERIOD) / STEP)) + 1):
         start = t_en + n * STEP
         amplitude = fit_tone(time, value, start)[0]
         if not low <= amplitude <= high:
@@ -180,13 +183,46 @@ def measure(path, vdd):
     return figures
 
 
+def measure_steady(path, vdd, t0, end):
+    """Figures of a run with a steady tone (no symbols), from t0 (enable, or the
+    supply ramp's start) to end: settling, ready and their margin.
+
+    ready_rose is 1 if ready crossed vdd/2 after t0; when it never did, ready_us
+    and ready_margin_us are not printed and ready_max_v says how high it came
+    (the case of a missing reference, where ready must never rise).
+    """
+    names, data = read_waveform(path)
+    wanted = ["time", "v(outp)", "v(outn)", "v(ready)"]
+    lower = [n.lower() for n in names]
+    if any(w not in lower for w in wanted):
+        raise MeasureError(f"{path}: columns {names}, wanted {wanted}")
+    time, outp, outn, ready = (data[:, lower.index(w)] for w in wanted)
+    if time[-1] < end - 1e-9:
+        raise MeasureError(f"{path}: the run ends at {time[-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
+    settle, final = settle_time(time, outp - outn, t0, end)
+    after = time >= t0
+    figures = [("settle_us", settle * 1e6), ("tone_mv", final * 1e3),
+               ("ready_max_v", float(np.max(ready[after])))]
+    t_ready = rise_time(time, ready, vdd / 2, t0)
+    figures.append(("ready_rose", 0 if t_ready is None else 1))
+    if t_ready is not None:
+        figures += [("ready_us", (t_ready - t0) * 1e6),
+                    ("ready_margin_us", (t_ready - t0) * 1e6 - settle * 1e6)]
+    return figures
+
+
 def main(argv):
-    """python3 -m model.phase WAVEFORM VDD: print the figures, or fail."""
-    if len(argv) != 3:
-        print("usage: phase.py WAVEFORM VDD", file=sys.stderr)
+    """python3 -m model.phase WAVEFORM VDD, or WAVEFORM VDD --steady T0_US END_US:
+    print the figures, or fail."""
+    steady = len(argv) == 6 and argv[3] == "--steady"
+    if len(argv) != 3 and not steady:
+        print("usage: phase.py WAVEFORM VDD [--steady T0_US END_US]", file=sys.stderr)
         return 2
     try:
-        figures = measure(argv[1], float(argv[2]))
+        if steady:
+            figures = measure_steady(argv[1], float(argv[2]), float(argv[4]) * 1e-6, float(argv[5]) * 1e-6)
+        else:
+            figures = measure(argv[1], float(argv[2]))
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,8 @@
 // drosq_seq: start-up sequencer of the DROSQ IF back end.
 //
-// clk arrives already gated (clk AND en, a kit AND cell in the top netlist),
-// so nothing here toggles while en is low.
+// clk arrives already gated (clk AND en AND clk_on, a kit AND cell in the top
+// netlist), so nothing here toggles while en is low, nor once the sequence is
+// done.
 //
 // Clear, asynchronous: NOT (en AND por_ok AND bias_ok). bias_ok is inside the
 // clear so that every loss and return of the reference current repeats the
@@ -14,7 +15,10 @@
 //   edge k+N_RDY  ready_q rises and the count stops (N_RDY = 304: 19 us)
 // ready = ready_q AND en AND bias_ok, so ready falls at once with en or with
 // the reference, without waiting for the clear to reach the flops. Once ready_q
-// is up, a kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the flops' clock.
+// is up, a kit clock gate (sky130_fd_sc_hd__dlclkp_1) stops the flops' clock,
+// and at the next falling edge clk_on falls, which stops the clock at the pin
+// gate as well: after ready nothing in the macro switches with the clock. The
+// clear raises clk_on again at once.
 module drosq_seq #(
     parameter int N_FS  = 48,   // fast-settle cycles from pon's rise
     parameter int N_RDY = 304   // cycles from pon's rise to ready
@@ -27,7 +31,8 @@ module drosq_seq #(
     output logic pon_b,
     output logic fs,
     output logic fs_b,
-    output logic ready
+    output logic ready,
+    output logic clk_on    // to the pin gate: low once the sequence is done
 );
     localparam int CW = $clog2(N_RDY);  // 9 bits for 304: counts 0 .. N_RDY-1
 
@@ -79,6 +84,18 @@ module drosq_seq #(
             if (cnt == CW'(N_RDY - 1)) ready_q <= 1'b1;
         end
     end
+
+    // Pin clock stop. stop_q takes ready_q at the falling edge that ends the
+    // last full clock pulse (the dlclkp passes that pulse whole), so clk_on
+    // falls while clk is low and the pin gate's output never carries a cut
+    // pulse. Without it the pin gate and the dlclkp's own latch would go on
+    // switching at 16 MHz after ready.
+    logic stop_q;
+    always_ff @(negedge gclk or negedge clr_n) begin
+        if (!clr_n) stop_q <= 1'b0;
+        else        stop_q <= ready_q;
+    end
+    assign clk_on = ~stop_q;
 
     assign pon   = pon_q;
     assign pon_b = ~pon_q;

@@ -9,8 +9,10 @@
 .subckt drosq vdd vss inp inn en g1 g0 clk ibias outp outn ready
 
 * Clock gate at the pin, ahead of every buffer and flop: no edge reaches the
-* sequencer while en is low (design review R9).
-xclkg clk en vss vss vdd vdd clkg sky130_fd_sc_hd__and2_1
+* sequencer while en is low (design review R9), nor once the sequence is done
+* (clk_on falls at the falling edge after ready; then nothing in the macro
+* switches with the clock, and the gate's output stops loading the clock net).
+xclkg clk en clk_on vss vss vdd vdd clkg sky130_fd_sc_hd__and3_1
 * Gain-code inverters for the input-segment selects (static pins).
 xg0b g0 vss vss vdd vdd g0_b sky130_fd_sc_hd__inv_1
 xg1b g1 vss vss vdd vdd g1_b sky130_fd_sc_hd__inv_1
@@ -29,7 +31,7 @@ xed vdd vss a2p a2n edp edn vbn_ed drosq_ed
 xsf vdd vss edp edn outp outn vb_sf pon_b drosq_sf
 
 * Sequencer, synthesised to sky130_fd_sc_hd (build/seq/drosq_seq.spice).
-xseq vdd vss clkg en por_ok bias_ok pon pon_b fs fs_b ready drosq_seq
+xseq vdd vss clkg en por_ok bias_ok pon pon_b fs fs_b ready clk_on drosq_seq
 
 * Estimated wire loads (fF): signal nets between blocks, about 50-150 um each.
 cw_a0p a0p vss 8f

@@ -170,3 +170,74 @@ def test_bench_sends_the_same_symbols():
         middle = phase.symbol_start(k) + phase.T_SYMBOL / 2
         value = np.interp(middle, [p[0] for p in points], [p[1] for p in points])
         assert value == pytest.approx(s * math.pi / 4, abs=1e-6), k
+
+
+# --- steady tone (supply-ramp and late-reference runs): measure_steady ----------
+
+def steady_file(tmp_path, env, t0, end, ready_at=None, ready_level=1.8):
+    t = np.arange(0, end + 1e-6, 2e-9)
+    w = 2 * math.pi * phase.F_TONE * t
+    diff = env(t) * np.cos(w + 0.4) + 0.2 * env(t) * np.cos(2 * w)
+    ready = np.zeros_like(t) if ready_at is None else np.where(t >= t0 + ready_at, ready_level, 0.0)
+    return write(tmp_path / "steady.txt", t, {"v(outp)": 0.9 + diff / 2, "v(outn)": 0.9 - diff / 2,
+                                              "v(ready)": ready})
+
+
+def test_steady_settle_on_a_known_step(tmp_path):
+    # As the symbols case, counted from t0 = 11 us (a late reference, say):
+    # tau 4 us gives 10.4-11.2 us; ready at 25 us after t0.
+    t0, tau = 11e-6, 4e-6
+    env = lambda t: 0.05 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    found = dict(phase.measure_steady(steady_file(tmp_path, env, t0, 45e-6, ready_at=25e-6), 1.8, t0, 45e-6))
+    assert 10.4 < found["settle_us"] < 11.2
+    assert found["ready_rose"] == 1
+    assert found["ready_us"] == pytest.approx(25, abs=0.01)
+    assert found["ready_margin_us"] == pytest.approx(25 - found["settle_us"], abs=0.01)
+    assert found["tone_mv"] == pytest.approx(50, rel=0.01)
+
+
+def test_steady_settle_counts_from_t0(tmp_path):
+    # The same waveform read from 1 us earlier settles 1 us later: the time is
+    # counted from t0, not from the run's start (a swapped reference would not).
+    t0, tau = 11e-6, 4e-6
+    env = lambda t: 0.05 * (1 - np.exp(-np.clip(t - t0, 0, None) / tau))
+    path = steady_file(tmp_path, env, t0, 45e-6, ready_at=25e-6)
+    late = dict(phase.measure_steady(path, 1.8, t0, 45e-6))["settle_us"]
+    early = dict(phase.measure_steady(path, 1.8, t0 - 1e-6, 45e-6))["settle_us"]
+    assert early == pytest.approx(late + 1, abs=0.3)
+
+
+def test_steady_ready_that_never_rises_is_reported(tmp_path):
+    # A missing reference: ready must stay low; the figures say so, no failure.
+    env = lambda t: 0.05 * np.ones_like(t)
+    found = dict(phase.measure_steady(steady_file(tmp_path, env, 1e-6, 40e-6, ready_at=None), 1.8, 1e-6, 40e-6))
+    assert found["ready_rose"] == 0
+    assert "ready_us" not in found and "ready_margin_us" not in found
+    assert found["ready_max_v"] < 0.1
+
+
+def test_steady_ready_below_half_supply_did_not_rise(tmp_path):
+    env = lambda t: 0.05 * np.ones_like(t)
+    path = steady_file(tmp_path, env, 1e-6, 40e-6, ready_at=20e-6, ready_level=0.7)
+    found = dict(phase.measure_steady(path, 1.8, 1e-6, 40e-6))
+    assert found["ready_rose"] == 0 and found["ready_max_v"] == pytest.approx(0.7)
+
+
+def test_steady_run_too_short_fails(tmp_path):
+    env = lambda t: 0.05 * np.ones_like(t)
+    path = steady_file(tmp_path, env, 1e-6, 30e-6)
+    with pytest.raises(phase.MeasureError):
+        phase.measure_steady(path, 1.8, 1e-6, 40e-6)
+    with pytest.raises(phase.MeasureError):
+        phase.measure_steady(path, 1.8, 20e-6, 25e-6)
+
+
+def test_steady_command_line(tmp_path, capsys):
+    env = lambda t: 0.05 * np.ones_like(t)
+    path = steady_file(tmp_path, env, 1e-6, 40e-6, ready_at=20e-6)
+    assert phase.main(["phase.py", str(path), "1.8", "--steady", "1", "40"]) == 0
+    out = capsys.readouterr().out
+    found = re.search(r"^ready_us = (\S+)$", out, re.M)
+    assert found and float(found.group(1)) == pytest.approx(20, abs=0.01)
+    assert phase.main(["phase.py", str(path), "1.8", "--steady", "1"]) == 2
+    assert phase.main(["phase.py", str(tmp_path / "none.txt"), "1.8", "--steady", "1", "40"]) == 1

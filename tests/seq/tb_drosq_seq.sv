@@ -1,12 +1,14 @@
 // Self-checking bench and reset test of rtl/drosq_seq.sv in Icarus.
 //
-// The clock is gated by en as in the top (clk AND en). Every half cycle the
+// The clock is gated as in the top (clk AND en AND clk_on). Every half cycle the
 // outputs are sampled: an unknown value counts in unknown_outputs, and a
 // broken invariant (complements, fs or ready without pon, ready without en and
 // bias_ok, anything but the cleared state while the clear holds) in failures.
 // Each release of the clear is followed through: pon within three edges, fs
 // for exactly N_FS cycles, ready exactly N_RDY cycles after pon, then a frozen
-// counter. Prints failures = N and unknown_outputs = N; exits non-zero if
+// counter and a clock stopped at the pin gate (clk_on low from the first
+// falling edge after ready; high at once when the clear holds). Prints
+// failures = N and unknown_outputs = N; exits non-zero if
 // either is not zero.
 `timescale 1ns / 1ps
 
@@ -17,8 +19,8 @@ module tb_drosq_seq;
 
     logic clk = 1'b0;
     logic en, por_ok, bias_ok;
-    logic pon, pon_b, fs, fs_b, ready;
-    wire  gclk = clk & en;          // the top's clock gate
+    logic pon, pon_b, fs, fs_b, ready, clk_on;
+    wire  gclk = clk & en & clk_on; // the top's clock gate at the pin
 
     int failures        = 0;
     int unknown_outputs = 0;
@@ -27,7 +29,8 @@ module tb_drosq_seq;
 
     drosq_seq #(.N_FS(N_FS), .N_RDY(N_RDY)) dut (
         .clk(gclk), .en(en), .por_ok(por_ok), .bias_ok(bias_ok),
-        .pon(pon), .pon_b(pon_b), .fs(fs), .fs_b(fs_b), .ready(ready)
+        .pon(pon), .pon_b(pon_b), .fs(fs), .fs_b(fs_b), .ready(ready),
+        .clk_on(clk_on)
     );
 
     always #(T / 2) clk = ~clk;
@@ -42,11 +45,11 @@ module tb_drosq_seq;
         if (!checking) return;
         // XOR reduction: x if any bit is x or z ($isunknown on a concatenation
         // reads true for known bits in Icarus 13).
-        if ((^{pon, pon_b, fs, fs_b, ready}) === 1'bx) begin
+        if ((^{pon, pon_b, fs, fs_b, ready, clk_on}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 20)
-                $display("UNKNOWN at %0.1f ns: pon=%b pon_b=%b fs=%b fs_b=%b ready=%b",
-                         $realtime, pon, pon_b, fs, fs_b, ready);
+                $display("UNKNOWN at %0.1f ns: pon=%b pon_b=%b fs=%b fs_b=%b ready=%b clk_on=%b",
+                         $realtime, pon, pon_b, fs, fs_b, ready, clk_on);
             return;
         end
         if (pon_b !== ~pon) fail("pon_b is not the complement of pon");
@@ -55,6 +58,8 @@ module tb_drosq_seq;
         if (ready && (!pon || fs || !en || !bias_ok)) fail("ready without pon, after fs, en and bias_ok");
         if (!(en && por_ok && bias_ok) && (pon || fs || ready))
             fail($sformatf("outputs not cleared while the clear holds (en=%b por_ok=%b bias_ok=%b pon=%b fs=%b ready=%b)", en, por_ok, bias_ok, pon, fs, ready));
+        if (!(en && por_ok && bias_ok) && !clk_on) fail("pin clock stopped while the clear holds");
+        if (!clk_on && !dut.ready_q) fail("pin clock stopped before ready");
     endtask
 
     // Sample 2 ns after each clock edge, once the flops have moved. Inputs change
@@ -116,10 +121,15 @@ module tb_drosq_seq;
         tr = $realtime;
         if (!ok || cycles(tr - tp) != N_RDY)
             fail($sformatf("%s: ready %0d cycles after pon, not %0d", name, cycles(tr - tp), N_RDY));
-        // The count stops: nothing moves after ready.
+        // The count stops: nothing moves after ready, and the pin gate closes at
+        // the first falling edge after ready.
         #1 c = dut.cnt;
+        if (clk_on !== 1'b1) fail({name, ": pin clock stopped before the falling edge after ready"});
+        @(negedge clk) #1;
+        if (clk_on !== 1'b0) fail({name, ": pin clock still running after ready"});
         repeat (40) @(negedge clk);
         if (dut.cnt !== c) fail({name, ": counter still running after ready"});
+        if (clk_on !== 1'b0) fail({name, ": pin clock started again after ready"});
         if (!(pon && !fs && ready)) fail({name, ": outputs moved after ready"});
         $display("%s: pon %0.1f ns after release, fs %0d cycles, ready %0d cycles after pon",
                  name, tp - t0, cycles(tf - tp), cycles(tr - tp));
