@@ -32,9 +32,9 @@ Vpon pon 0 {vdd}
 Vponb pon_b 0 0
 Xbias vdd vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
 Xacc0 vdd vss inp inn a0p a0n vcm1 fs fs_b drosq_acc_in
-Xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b hi lo drosq_nauta1
+Xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b hi lo fs fs_b drosq_nauta1
 Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
-Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 hi lo g1 g1_b drosq_nauta2
+Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 hi lo g1 g1_b fs fs_b drosq_nauta2
 Xacc2 vdd vss n2p n2n a2p a2n vcm_ed fs fs_b drosq_acc
 * detector and output followers: the chain's real load
 Xed vdd vss a2p a2n edp edn vbn_ed drosq_ed

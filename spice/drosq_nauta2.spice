@@ -1,21 +1,40 @@
-* drosq_nauta2: second IF stage, 45 uA rail: as small as the WL >= 15 um2 floor of its Inv3..Inv6
-* NMOS allows (0.44 of NAUTA1), so its input (0.54 pF a side with Miller, measured at 6 MHz) loads ACC1 lightly
+* drosq_nauta2: second IF stage, 66 uA rail: as small as the WL >= 15 um2 floor of its Inv3..Inv6
+* NMOS allows, so its input (0.55 pF + 6.9 uS a side at 6 MHz, Miller included) loads NAUTA1 lightly
 * Nauta's transconductor: six CMOS inverters (pfet_01v8 over nfet_01v8_lvt) on one
 * supply rail 'rail', fed by one pfet_01v8 current source from vdd (gate vbp). The rail
 * settles where the inverters draw that current, so bias is set by current, and the
 * source's noise and vdd ripple arrive as common mode, which the stage rejects.
 *   Inv1 (inp -> outn), Inv2 (inn -> outp): input transconductors, four equal segments
 *   Inv3 (outp), Inv6 (outn): self-loaded; Inv4 (outp -> outn), Inv5 (outn -> outp):
-*   cross-coupled. L = gm5/(gm3+go) ~ 0.82-0.87 as measured (go of the L = 0.5 um devices is
-*   ~0.13 gm3, so W5/W3 sits near 0.94-0.96); DM gain gm1/((gm3+go)(1-L)), CM gain
-*   gm1/(gm3+gm5+go): W3+W5 ~ 1.1 W1 keeps it near -1.4 dB (the rail barely helps at 6 MHz).
+*   cross-coupled through coupling caps (below). L = k gm5/(gm3+go) with k the gate divider
+*   (~0.92) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
+*   gm1/(gm3+k gm5+go): W3+W5 = 1.18 W1 puts it at -1.6 dB.
+* Measured in the chain at the stage's own operating point (stage bench, schematic):
+* loop gain 0.84 tt, 0.86 ss_cold, 0.82 ff_hot at 100 kHz (mid-band 0.85/0.87/0.83), worst
+* of 20 mismatch samples 0.91 (ss_cold); gain at 6 MHz 19.8 dB tt; DC differential gain
+* -1.6 dB; common-mode gain -1.6 dB (worst sample -1.15); 1 dB swing 92-108 mV differential.
+* Its devices are smaller than NAUTA1's, so its loop gain spreads further with mismatch
+* (sigma 0.02-0.03 against 0.016): its L sits lower.
+* The regeneration is AC-coupled: at DC each cross-coupled inverter sits on its own
+* output like Inv3/Inv6, so the stage's DC differential gain is its common-mode gain and
+* the devices' offset (up to 61 mV at the outputs with a DC-coupled pair, whose DC gain
+* was ~25 dB) stays at 1-2 mV; the pair cannot latch at DC. At 6 MHz nothing changes.
+* Common-mode gain and the rail: the rail is a common-mode node. Undecoupled, it removes
+* the PMOS share of every inverter's transconductance from the CM response, so the CM gain
+* follows each inverter's PMOS/NMOS balance, which in weak inversion moves ~1.5 % per mV
+* of trip-point offset: mismatch spread the CM gain over +-1.2 dB. XCD (40 pF) holds the
+* rail at 6 MHz and narrows the spread to about +-0.45 dB.
+* Replica: its fingers as wide and as many as the stage's smallest group (nf = 4); with
+* nf = 2 the kit's edge (LOD) effect put vcm ~13 mV (ss_cold) off the inverters' trip point, the
+* input inverters drew 3.0 uA through the NMOS against 2.1 uA through the PMOS, and the
+* rail (above) turned that into +1.9 dB of common-mode gain without any mismatch.
 * Every inverter device is L = 0.5 um at one current density and one finger width (ratios
 * are finger counts, free of narrow-width shifts), so all sit at one trip point, and the
 * replica (XPR/XNR) reads it out as vcm. Current divides by width: I ~ rail x W/W_total.
 * Headroom: pfet_01v8 |Vth| ~ 1 V at ss -20 C. The inverters run in weak inversion, and
-* all inverter PMOS share one n-well 'nw' held at 0.75 x rail by a res_high_po divider:
-* ~0.3 V forward body bias at ss_cold lowers |Vgs| by ~70 mV and keeps the rail low
-* enough for the rail source; the well-to-source junction passes < 1 uA at ff_hot.
+* all inverter PMOS share one n-well 'nw' held at 0.65 x rail by a res_high_po divider:
+* ~0.5 V forward body bias at ss_cold lowers |Vgs| and keeps >= 0.2 V across the rail
+* source (0.20-0.21 V at ss_cold, 1.62 V); the sources pass ~0.2 uA into the well at ff_hot.
 * Gain select: sel6 low switches segments C, D from the signal to vcm (-6 dB), sel12 low
 * switches B, C, D (-12 dB). A deselected segment keeps its bias, so the current and
 * operating point stay put and each step is a width ratio.
@@ -30,17 +49,19 @@
 * and held at vcm while it is in (no DC step at a code change, no noise at top code).
 * Moving steps between the stages was the other way out; it would only have moved the
 * code-dependent load, so the load is made constant instead.
-*   Sizes from the input admittance measured in the chain at 6 MHz (tt; ss_cold and
-*   ff_hot within 3%): all in 0.54 pF + 5.8 uS a side, sel6 low 0.24 pF + 1.4 uS, sel12
-*   low 0.11 pF + 0.36 uS. Dummy b is the sel6-to-sel12 difference (140 fF, 41 kOhm),
-*   c and d each half the top-to-sel6 difference (172 fF, 60 kOhm). Without them the
-*   middle step (code 10 -> 01) read 4.4 dB at every corner; with them 5.9-6.1 dB.
-.subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b
+*   Sizes from the input admittance measured in the chain at 6 MHz (tt), first version:
+*   all in 0.54 pF + 5.8 uS a side, sel6 low 0.24 pF + 1.4 uS, sel12 low 0.11 pF +
+*   0.36 uS. Dummy b is the sel6-to-sel12 difference (140 fF, 41 kOhm), c and d each half
+*   the top-to-sel6 difference (172 fF, 60 kOhm). Without them the middle step (code 10 ->
+*   01) read 4.4 dB at every corner. With them, now (tt, a side): 0.55 pF + 6.9 uS at the
+*   top code, 0.56 pF + 6.4 uS sel6 low, 0.56 pF + 6.2 uS sel12 low; steps 5.9-6.25 dB.
+* fs, fs_b: the sequencer's fast-settle pulse (as in ACC), which resets the pair's gates.
+.subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
-XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=45  $ 45 units: 45 uA rail
-* n-well forward body bias: nw = 0.75 rail; ~2 uA; MIM keeps nw riding on the rail
-XRT rail nw vss sky130_fd_pr__res_high_po w=0.35 l=187  $ ~170 kOhm
-XRB nw vss vss sky130_fd_pr__res_high_po w=0.35 l=570  $ ~520 kOhm
+XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 66 uA rail
+* n-well forward body bias: nw = 0.65 x rail; < 1 uA; MIM keeps nw riding on the rail
+XRT rail nw vss sky130_fd_pr__res_high_po w=0.35 l=530  $ ~480 kOhm
+XRB nw vss vss sky130_fd_pr__res_high_po w=0.35 l=984  $ ~890 kOhm: 0.65 x rail
 XCW nw rail sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, nw follows the rail at 6 MHz
 * Inv1: inp -> outn, four segments p 28/0.5 n 14/0.5 (total p 112, n 56); gm/I ~ 40/V, gate ~2 fF/um
 XP1Aa outn inp rail nw sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=7 ad=4.64 as=4.64 pd=34.32 ps=34.32  $ segment a: weak inversion
@@ -121,16 +142,37 @@ XP3 outp outp rail nw sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=10.44 as=10.44
 XN3 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=5.22 as=5.22 pd=41.22 ps=41.22
 XP6 outn outn rail nw sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=10.44 as=10.44 pd=77.22 ps=77.22  $ Inv6 self-loaded on outn
 XN6 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=5.22 as=5.22 pd=41.22 ps=41.22
-XP4 outn outp rail nw sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ Inv4 outp -> outn; W5/W3 = 0.938 sets L
-XN4 outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
-XP5 outp outn rail nw sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64  $ Inv5 outn -> outp
-XN5 outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=15 ad=4.64 as=4.64 pd=36.64 ps=36.64
+* Inv4 (g4 -> outn), Inv5 (g5 -> outp): the cross-coupled pair, its gates AC-coupled.
+* Inv4 gets outp through XC4 and sits at DC on its own output outn through XR4: at DC it
+* is a self-loaded inverter like Inv6, so the stage has no regeneration there and its DC
+* differential gain is about its common-mode gain (-1.6 dB): the offset of the devices
+* reaches the outputs about once, not 25 times. From ~20 kHz up the pair regenerates as
+* before, with the gate divider k = XC4/(XC4 + gate) in L.
+XP4 outn g4 rail nw sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22  $ Inv4; W5/W3 = 1.062 with k sets L
+XN4 outn g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XP5 outp g5 rail nw sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22  $ Inv5
+XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+XC4 outp g4 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6  $ 6 pF, >= 10x the gate with its Miller part: k ~ 0.92 with XCX4
+XC5 outn g5 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6  $ 6 pF
+XCX4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8  $ 200 fF: trims k, so L, between finger steps
+XCX5 g5 vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+XR4 g4 outn vss sky130_fd_pr__res_high_po w=0.35 l=3520  $ ~3.2 MOhm: corner ~14 kHz (R sees outp + outn)
+XR5 g5 outp vss sky130_fd_pr__res_high_po w=0.35 l=3520  $ ~3.2 MOhm
+* fast-settle: while fs is high each gate is tied to its own output, so the RC above
+* starts settled when fs falls (its time constant is ~11 us); half-size dummies on fs_b
+XSG4 g4 fs outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ ~5 kOhm into ~6 pF
+XSG5 g5 fs outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XDG4 g4 fs_b g4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy: charge cancel
+XDG5 g5 fs_b g5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_g4 g4 vss 70f  $ XC4 bottom plate (metal 3) over substrate and wiring, estimated
+cw_g5 g5 vss 70f
 * replica self-loaded inverter: its trip point is vcm, the inputs' bias
-XPR vcm vcm rail nw sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ same density as the stage
-XNR vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XPR vcm vcm rail nw sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ same density and finger as the stage; nf = 4, see header
+XNR vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XCR vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ quiets vcm
 * estimated wire loads on the long nets
 cw_rail rail vss 20f
+XCD rail vss sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3  $ 40 pF rail decoupling, see header
 cw_op outp vss 10f
 cw_on outn vss 10f
 .ends drosq_nauta2

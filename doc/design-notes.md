@@ -30,17 +30,57 @@ BENCH --corner CORNER` unless a note says otherwise.
   value is stored at the operating point.
 - **Noise bench read wrong.** Cause: ngspice's noise1 vectors are in V/rtHz, not
   V^2/Hz; per-device contributions need pts_per_summary. Fix: read as such.
-- **Stability row: samples read as latched.** 13 of 40 stage readings a corner read
-  loop_gain 1 in the 20-sample mismatch run, with nominal L of 0.82-0.87. Cause:
-  the plan's guard (outputs more than 20 mV apart read 1) fires on ordinary
-  offset: the stage's DC differential gain is high and its output offset sigma
-  is 14-23 mV. Fix: the stage bench measures each stage at its balanced operating
-  point, with a bench-side DC servo (an integrator inert at 100 kHz) that nulls
-  the differential output by a DC correction at the stage's inputs, as a trim
-  would; it prints that correction as offset_mv. The 20 mV guard stays, on the
-  servoed point. A stage whose true loop gain exceeds 1 still reads more than 1:
-  in a scratch run outside the product, NAUTA1 with W5/W3 = 1.29 stayed balanced
-  under the servo, Ydm was -80 to -126 uS and loop_gain read 1.33-1.41.
+- **Stability row: samples read as latched** (first landing). 13 of 40 stage
+  readings a corner read loop_gain 1 in the 20-sample mismatch run: the plan's
+  guard (outputs more than 20 mV apart) fired on ordinary offset, since the
+  stage's DC differential gain was high and its output offset sigma 14-23 mV.
+  The first landing then measured each stage at an operating point balanced by
+  an ideal bench-side DC servo. The review of that landing (D1) ran the bench
+  without it: at the macro's own operating point NAUTA2's common-mode gain
+  exceeded 0 dB in 7 of 19 samples at ss_cold. The servo is gone; the fix is in
+  the circuit (next notes).
+- **Large DC differential gain amplified each stage's own offset** (D1).
+  Without a servo, DC differential gain was 22-32 dB, the outputs split by up
+  to 67 mV, and NAUTA2's common-mode gain reached +4.96 dB (ss_cold, 20
+  samples). Cause: the cross-coupled pair regenerates at DC too. Fix: the pair
+  is AC-coupled: each of Inv4/Inv5's gates is fed through a MIM (10 pF NAUTA1,
+  6 pF NAUTA2) and held at DC on its own output through a res_high_po of
+  2.1-3.2 MOhm, so at DC the pair acts like Inv3/Inv6 (corner about 14 kHz, far
+  under 6 MHz); fs switches tie those gates to the outputs during fast-settle.
+  DC differential gain is now -1.3 to -2.0 dB, splits at most 2.2 mV, and the
+  pair cannot latch at DC (stage bench, 20 samples at every corner).
+- **Gate bias from vcm doubled the loop-gain spread.** Biasing the
+  AC-coupled gates from vcm gave loop gain 0.85-1.10 around a nominal 0.96
+  (ss_cold, 20 samples). Fix: each gate is biased from its own output, which
+  halved the spread and the splits.
+- **NAUTA2 common-mode gain +1.9 dB at tt with no mismatch.** Cause: its
+  2-finger replica sat about 13 mV off the inverters' trip point (the kit's
+  edge effect on a 2-finger device): the input inverters drew 3.0 uA through
+  the NMOS against 2.1 uA through the PMOS, and the current-fed rail turned the
+  imbalance into common-mode gain. Fix: a 4-finger replica: -1.29 dB.
+- **Common-mode gain spread about +-1.2 dB under mismatch, outputs balanced.**
+  Cause: an undecoupled rail cancels the PMOS share of each inverter's
+  transconductance from the common-mode response, so that response follows each
+  inverter's PMOS/NMOS balance (about 1.5% per mV of trip offset). An ideal
+  1 nF on the rail (scratch run) gave -2.09 to -1.23 dB, confirming the cause.
+  Fix: MIM from rail to vss, 40 pF in NAUTA2 and 60 pF in NAUTA1 (40/20 pF
+  gave -0.92 dB worst, 60/30 pF -1.14): worst -1.15 dB (ss_cold, sample 7).
+- **Gain budget (D3): only current bought gain.** The stages' outputs are
+  capacitance-limited, and both their speed and their loop-gain spread scale
+  with area. Tried and rejected: NAUTA2 1.43x larger (37.7 dB at ff_hot);
+  NAUTA2's NMOS doubled (loop-gain sigma 0.032 to 0.026, but 37.6 dB and a
+  5.27 dB middle step); NAUTA1's PMOS 1.5x wider (noise unchanged, gain
+  -0.5 dB); a larger NAUTA2 replica (no change in spread); ACC0 at 40 pF
+  (+0.13 dB). Kept: rails 100 to 138 uA (NAUTA1) and 45 to 66 uA (NAUTA2),
+  ACC0 26 pF, ACC1 and ACC2 15 pF: gain 39.12 dB at ff_hot, noise 13.38
+  nV/rtHz at ff_hot. The chain now draws about 229 uA at tt (ac bench
+  operating point, reference excluded), over the plan's 220 uA cap and under
+  the 300 uA row; NAUTA2 at 57 uA would meet the cap at about 38.6 dB at
+  ff_hot (estimated, not run), and the gain margin was kept for the drawn
+  stages' added capacitance.
+- **Power-up slowed when the bias was trimmed.** Cutting the bias diodes from
+  5 and 3 units to 2 (-4 uA), with a smaller NAUTA1 replica, left the rail and
+  vcm1 far from final when fs fell. Fix: bias and replica as before.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
@@ -102,11 +142,60 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **Whole-macro runs too slow for CI.** 14 us of the macro took 267 s (reltol
   1e-4), and the 16 MHz clock kept all 14 flops toggling for the whole run.
   Fix: a kit clock gate (sky130_fd_sc_hd__dlclkp_1) in the sequencer stops the
-  flops' clock once ready_q is up; this also saves about 3 uA after ready. Still
-  open: the 97.5 us symbols run takes about 60 minutes a corner on one core (a
-  load of 8 runs on 8 cores), set by about 500 time points a microsecond that the
-  clock's edges and the 7 MHz carrier ask for, over some 4,700 equations; CI
-  misses its 30-minute aim.
+  flops' clock once ready_q is up; this also saves about 3 uA after ready. That
+  left the 97.5 us symbols run at about 60 minutes a corner on one core
+  (65,331 time points).
+- **Whole-macro run, profiled and cut** (review of the first landing, D2).
+  Profile: ngspice with `option acct` on copies of the symbols deck at tt, 5 or
+  8 us from the start (scratch runs outside the product, several at once on
+  the 8-core machine, so seconds are only comparable within a row pair):
+
+  | run (0-5 us, sequence running) | time points | iterations | rejected | CPU s |
+  |---|---|---|---|---|
+  | as landed (sparse solver, 5 ns largest step) | 4,185 | 20,262 | 538 | 275 |
+  | no carrier (amp = 0) | 4,185 | 20,237 | 538 | 263 |
+  | clock held at 0 | 1,029 | 3,191 | 4 | 42 |
+  | 20 ns largest step | 3,938 | 19,882 | 532 | 228 |
+  | option bypass = 1, clock held at 0 | 1,029 | 3,123 | 4 | 44 (no change) |
+
+  With a scratch sequencer counting to 16 (ready about 1.1 us after en), 0-8 us,
+  so that most of the window is after ready:
+
+  | run (0-8 us) | points | iterations | rejected | CPU s | points/us after ready |
+  |---|---|---|---|---|---|
+  | as landed (sparse) | 5,876 | 24,665 | 685 | 203 (load 127, factor 48, solve 14) | 643 |
+  | KLU | 5,876 | 24,665 | 685 | 135 | 643 |
+  | KLU, 2 ns clock edges | 6,031 | 33,228 | 1,026 | 195 | - |
+  | KLU, gear integration | 7,114 | 28,988 | 1,014 | 176 | - |
+  | KLU, 20 ns largest step | 5,158 | 22,533 | 664 | 124 (load 95, factor 12, solve 3) | - |
+  | KLU, pin gate stops the clock after ready | 4,541 | 16,126 | 148 | 102 | 510 |
+  | the same, 20 ns largest step | 3,758 | 14,083 | 159 | 88 | 400 |
+  | the same, option minbreak = 1.5 ns | 3,758 | 14,083 | 159 | 79 (no change) | 400 |
+  | smooth clock (tanh of a sine, 1 ns edges, no breakpoints), 5 ns step | 2,053 | 11,268 | 228 | 84 | 229 |
+  | the same, 20 ns step | 912 | 7,040 | 246 | 55 | 68 |
+
+  Readings: the carrier costs nothing; the clock's edges set the time points:
+  each PULSE corner is a breakpoint, after which ngspice cuts the step to a
+  tenth of the edge and doubles it back, about 13 points an edge pair when
+  nothing switches and more when the and2, the dlclkp's latch and the counter
+  do. The default sparse solver spent a third of the run factoring and
+  solving; KLU cuts that to a tenth. Option bypass does nothing for these
+  BSIM4 devices. The smooth clock, with no breakpoints, cut the points five to
+  eight times but the sequencer counted wrong (ready 0.5 to 0.8 us early: the
+  step strode over the edges and the flops raced), so the bench keeps a PULSE
+  clock with 1 ns edges; every edge stays a breakpoint.
+  Fix, three levers, all kept: (1) the pin gate stops the clock after ready:
+  the top's kit AND gets a third input, clk_on, which a falling-edge flop in
+  the sequencer drops at the falling edge after ready (so the gate never cuts
+  a pulse); after ready only the gate's input sees the clock, the dlclkp's
+  latch and the gate's output stop switching, and no 16 MHz reaches the clock
+  net (also a current saving). (2) KLU in the whole-macro decks (not in the
+  noise deck: KLU breaks .noise). (3) A 20 ns largest step (7 points a carrier
+  period): against 5 ns the settled tone moved 0.6% (26.35 against 26.50 mV)
+  and its phase 0.01 deg. Result: the symbols run at tt has 45,959 time points
+  (757 a microsecond while the sequence runs, about 420 after ready), against
+  65,331; it decides all eight symbols (phase error 0.14 deg, settle 7.0 us,
+  ready margin 12.1 us; `signoff sim signoff/drosq.toml symbols --corner tt`).
 - **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
   .control block first and then the deck's own .tran, so a `run` in .control
   doubled the run. Fix: the symbols bench runs its transient only in .control;
