@@ -1,6 +1,6 @@
 # Layouts drawn from the kit's device generators (Magic, Tcl).
-#   make -C layout         build/layout/drosq_ed.gds
-#   make -C layout png     doc/drosq_ed_layout.png, from that GDS
+#   make -C layout         build/layout/drosq_ed.gds, drosq_nauta1.gds, drosq_nauta2.gds
+#   make -C layout png     doc/<cell>_layout.png, from those GDS
 # Paths are the project root's; Magic runs in build/layout, where it writes.
 
 PDK_ROOT ?= /opt/pdk
@@ -12,7 +12,12 @@ OUT      := $(ROOT)/build/layout
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all png clean
-all: $(OUT)/drosq_ed.gds
+CELLS    := drosq_ed drosq_nauta1 drosq_nauta2
+all: $(CELLS:%=$(OUT)/%.gds)
+
+# the Nauta stages: one script over their netlists, which set every size
+$(OUT)/drosq_nauta1.gds: nauta.tcl $(ROOT)/spice/drosq_nauta1.spice
+$(OUT)/drosq_nauta2.gds: nauta.tcl $(ROOT)/spice/drosq_nauta2.spice
 
 $(OUT)/%.gds: %.tcl kit.tcl
 	@mkdir -p $(OUT)
@@ -20,7 +25,7 @@ $(OUT)/%.gds: %.tcl kit.tcl
 	cd $(OUT) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$*.tcl < /dev/null > $*.magic.log 2>&1
 	@test -s $@ || { cat $(OUT)/$*.magic.log; exit 1; }
 
-png: $(ROOT)/doc/drosq_ed_layout.png
+png: $(CELLS:%=$(ROOT)/doc/%_layout.png)
 $(ROOT)/doc/%_layout.png: $(OUT)/%.gds png.py
 	$(KLAYOUT) -zz -r png.py -rd gds=$< -rd png=$@
 

@@ -52,3 +52,87 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# A tap line on the centre line x1 y1 x2 y2 (horizontal or vertical), drawn as
+# the kit's guard rings are: contact ctype (psc, nsc) over diffusion dtype
+# (psd, nsd), li, with mcon and metal1 along it.
+proc tapline {ctype dtype x1 y1 x2 y2} {
+    if {$y1 == $y2} { set dx 0.3; set dy 0 } else { set dx 0; set dy 0.3 }
+    at $x1 $y1 $x2 $y2
+    box grow c 0.085um
+    paint li
+    paint $dtype
+    at [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    box grow c 0.085um
+    paint $ctype
+    wire m1 0.29 [list $x1 $y1 $x2 $y2]
+    wire mcon 0.17 [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]]
+}
+
+# The devices of one subcircuit of a SPICE file, for scripts that take their sizes
+# from the schematic: a dict instance -> {nets {..} model M w .. l .. nf .. m ..}.
+proc spice_read {file cell} {
+    set f [open $file]; set text [string map {"\n+" " "} [read $f]]; close $f
+    set devs [dict create]; set in 0
+    foreach line [split $text \n] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {[string match -nocase ".subckt $cell *" $line]} { set in 1; continue }
+        if {!$in || $line eq "" || [string index $line 0] eq "*"} continue
+        if {[string match -nocase ".ends*" $line]} break
+        set d [dict create m 1 nf 1 model "" nets {}]
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word -> k v]} { dict set d $k $v
+            } elseif {[string match sky130_* $word]} { dict set d model $word
+            } elseif {[dict get $d model] eq ""} { dict lappend d nets $word }
+        }
+        dict set devs [lindex $line 0] $d
+    }
+    return $devs
+}
+
+# Banks of metal2 tracks, one a net, at fixed heights; devices reach them with
+# metal1 stubs (reach) or metal3 drops (drop), and each track is drawn at the end
+# (tracks) over the span of what reached it. A net may have tracks in several banks.
+set ::slot [dict create]; set ::spans [dict create]
+proc bank {name y0 pitch nets} {
+    set i 0
+    foreach n $nets { dict set ::slot $name $n [expr {$y0 + $i * $pitch}]; incr i }
+}
+proc sy {bank net} { dict get $::slot $bank $net }
+proc span {bank net x} {
+    set k [list $bank $net]
+    if {[dict exists $::spans $k]} {
+        lassign [dict get $::spans $k] a b
+        dict set ::spans $k [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else { dict set ::spans $k [list $x $x] }
+}
+proc reach {bank net x y} {
+    set t [sy $bank $net]
+    wire m1 0.23 [list $x $y $x $t]
+    stack $x $t m1 m2
+    span $bank $net $x
+}
+proc drop {bank net x y} {
+    set t [sy $bank $net]
+    stack $x $y m1 m3
+    wire m3 0.3 [list $x $y $x $t]
+    stack $x $t m2 m3
+    span $bank $net $x
+}
+# A metal1 spine at x joining a net's tracks in the banks listed.
+proc spine {net x banks} {
+    set ys {}
+    foreach b $banks {
+        if {![dict exists $::slot $b $net]} continue
+        lappend ys [sy $b $net]; span $b $net $x; stack $x [sy $b $net] m1 m2
+    }
+    wire m1 0.3 [list $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys]]
+}
+proc tracks {widths} {
+    dict for {k ab} $::spans {
+        lassign $k bank net; lassign $ab a b
+        set w 0.4
+        if {[dict exists $widths $net]} { set w [dict get $widths $net] }
+        wire m2 $w [list $a [sy $bank $net] $b [sy $bank $net]]
+    }
+}

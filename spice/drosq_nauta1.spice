@@ -49,6 +49,10 @@
 *   18.5 uS at the top code, 1.18 pF + 16.7 uS sel6 low, 1.16 pF + 16.1 uS sel12 low;
 *   the steps read 5.9-6.25 dB at the three corners (ac bench).
 * fs, fs_b: the sequencer's fast-settle pulse (as in ACC), which resets the pair's gates.
+* Layout: layout/drosq_nauta1.tcl (over layout/nauta.tcl) draws this cell from the kit's
+* generators; its wiring capacitance comes from the extraction, so no estimated wire
+* loads stand here (they stood at 70 fF on g4 and g5, 20 fF on the rail and 10 fF on
+* each output before the layout; the drawn outputs carry about 150-250 fF).
 .subckt drosq_nauta1 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=138  $ 138 units: 138 uA rail
@@ -155,15 +159,9 @@ XSG4 g4 fs outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 p
 XSG5 g5 fs outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDG4 g4 fs_b g4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy: charge cancel
 XDG5 g5 fs_b g5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_g4 g4 vss 70f  $ XC4 bottom plate (metal 3) over substrate and wiring, estimated
-cw_g5 g5 vss 70f
 * replica self-loaded inverter: its trip point is vcm, the inputs' bias
 XPR vcm vcm rail nw sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=5.80 as=5.80 pd=42.32 ps=42.32  $ same density as the stage
 XNR vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 nf=6 ad=2.90 as=2.90 pd=22.32 ps=22.32
 XCR vcm vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25  $ quiets vcm
-* estimated wire loads on the long nets
-cw_rail rail vss 20f
 XCD rail vss sky130_fd_pr__cap_mim_m3_1 w=173.1 l=173.1  $ 60 pF rail decoupling, see header
-cw_op outp vss 10f
-cw_on outn vss 10f
 .ends drosq_nauta1

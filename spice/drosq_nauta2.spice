@@ -56,6 +56,10 @@
 *   01) read 4.4 dB at every corner. With them, now (tt, a side): 0.55 pF + 6.9 uS at the
 *   top code, 0.56 pF + 6.4 uS sel6 low, 0.56 pF + 6.2 uS sel12 low; steps 5.9-6.25 dB.
 * fs, fs_b: the sequencer's fast-settle pulse (as in ACC), which resets the pair's gates.
+* Layout: layout/drosq_nauta2.tcl (over layout/nauta.tcl) draws this cell from the kit's
+* generators; its wiring capacitance comes from the extraction, so no estimated wire
+* loads stand here (they stood at 70 fF on g4 and g5, 20 fF on the rail and 10 fF on
+* each output before the layout; the drawn outputs carry about 150-250 fF).
 .subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 66 uA rail
@@ -164,15 +168,9 @@ XSG4 g4 fs outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 p
 XSG5 g5 fs outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDG4 g4 fs_b g4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy: charge cancel
 XDG5 g5 fs_b g5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-cw_g4 g4 vss 70f  $ XC4 bottom plate (metal 3) over substrate and wiring, estimated
-cw_g5 g5 vss 70f
 * replica self-loaded inverter: its trip point is vcm, the inputs' bias
 XPR vcm vcm rail nw sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ same density and finger as the stage; nf = 4, see header
 XNR vcm vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.74 as=1.74 pd=13.74 ps=13.74
 XCR vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ quiets vcm
-* estimated wire loads on the long nets
-cw_rail rail vss 20f
 XCD rail vss sky130_fd_pr__cap_mim_m3_1 w=141.3 l=141.3  $ 40 pF rail decoupling, see header
-cw_op outp vss 10f
-cw_on outn vss 10f
 .ends drosq_nauta2
