@@ -70,13 +70,12 @@ echo "vn_nv = $&vn"
 * main contributors, referred to the differential source EMF (nV/rtHz)
 let c1 = 1e9*sqrt(onoise_rsp^2+onoise_rsn^2)/g
 let c2 = 1e9*sqrt(onoise_r.xacc0.xrp.rbody^2+onoise_r.xacc0.xrp.rhead^2+onoise_r.xacc0.xrn.rbody^2+onoise_r.xacc0.xrn.rhead^2)/g
-let c3 = 1e9*sqrt("onoise.m.xn1.xp1aa.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1aa.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1ab.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1ab.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1ac.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1ac.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1ad.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1ad.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1ba.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1ba.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1bb.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1bb.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1bc.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1bc.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp1bd.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn1bd.msky130_fd_pr__nfet_01v8_lvt"^2)/g
-let c4 = 1e9*sqrt("onoise.m.xn1.xp3.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn3.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp4.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn4.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp5.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn5.msky130_fd_pr__nfet_01v8_lvt"^2+"onoise.m.xn1.xp6.msky130_fd_pr__pfet_01v8"^2+"onoise.m.xn1.xn6.msky130_fd_pr__nfet_01v8_lvt"^2)/g
-let c5 = sqrt(vn^2 - c1^2 - c2^2 - c3^2 - c4^2)
+* the rest: the chain's devices (NAUTA1 first). Drawn stages are simulated from their
+* extraction, whose devices carry the extractor's names, so the bench names no device
+* inside them; their share is what the source and ACC0's resistors leave.
+let c3 = sqrt(vn^2 - c1^2 - c2^2)
 echo "vn_source_nv = $&c1"
 echo "vn_acc0_res_nv = $&c2"
-echo "vn_nauta1_input_nv = $&c3"
-echo "vn_nauta1_load_nv = $&c4"
-echo "vn_rest_nv = $&c5"
+echo "vn_chain_nv = $&c3"
 .endc
 .end

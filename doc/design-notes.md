@@ -81,6 +81,20 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **Power-up slowed when the bias was trimmed.** Cutting the bias diodes from
   5 and 3 units to 2 (-4 uA), with a smaller NAUTA1 replica, left the rail and
   vcm1 far from final when fs fell. Fix: bias and replica as before.
+- **Noise bench failed on the drawn stages.** Its contributor lines named
+  NAUTA1's devices, which the extraction renames: the undefined vectors voided
+  the run. Fix: the bench prints the source's and ACC0's resistors' shares
+  and the chain's (the rest); the total is unchanged.
+- **The drawn stages lost 2.5 dB of chain gain.** Extraction puts 150 fF
+  (NAUTA2) and 250 fF (NAUTA1) on each output, against 10 fF estimated, and
+  the outputs are capacitance-limited with 1/(1-L) gain: each stage's gain
+  fell 12-13% (block rows nauta1_gain, nauta2_gain). Chain gain at ff_hot:
+  39.12 dB schematic, 36.58 dB extracted (`signoff sim signoff/drosq.toml ac
+  --corner ff_hot`): the row (36 dB) is met with 0.58 dB, the plan's budget
+  (39 dB) is not. A first floor plan lost 16-19%; separating the output
+  tracks with quiet nets brought it to 12-13%. Open: shorter output wiring,
+  or more rail current (the active current has about 70 uA of room under the
+  300 uA row).
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
@@ -196,6 +210,27 @@ BENCH --corner CORNER` unless a note says otherwise.
   (757 a microsecond while the sequence runs, about 420 after ready), against
   65,331; it decides all eight symbols (phase error 0.14 deg, settle 7.0 us,
   ready margin 12.1 us; `signoff sim signoff/drosq.toml symbols --corner tt`).
+- **Whole-macro run, a third attempt: a sine into a bench clock buffer.** A
+  16 MHz sine through two kit inverters on the bench (no PULSE breakpoints)
+  cut the scratch run's points six-fold (632 against 3,758 over 8 us) but the
+  sequencer again counted wrong (11 cycles to ready instead of 18): with no
+  breakpoint, the step strides over the clock's edges. Kept: the PULSE clock.
+  Result of the kept levers: the symbols run at tt took 1,519 s of one core
+  (25.3 min; /usr/bin/time on the deck that signoff wrote, with the machine's
+  8 cores loaded 6 to 8 deep by other runs), against about 60 minutes before;
+  still above the plan's 20 minutes. The rest of the cost is the clock's
+  breakpoints (about 420 points a microsecond after ready, 760 while the
+  sequence runs) times some 900 transistors evaluated at every Newton step.
+- **Longer fast-settle does not help the creep after it** (D7). The creep's
+  mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
+  weak-inversion replica charges the 26 pF caps through the fs switches more
+  slowly than fs lasts) and relax through the 282 kOhm bias resistors (about
+  8 us). With the stages of this landing (their AC-coupled pairs hold the
+  chain's DC gain near 0 dB) the creep is small: at ss_cold, 1 mV carrier,
+  5 MHz (the other offset sign), settle reads 8.75 us and ready's margin
+  10.4 us with fs at 48 cycles; with fs at 128 cycles (8 us) settle moved to
+  11.75 us and the margin to 7.4 us (`signoff sim sweeps/modes.toml modes
+  --corner ss_cold --at amp=1m --at fc=5meg`, schematic stages). Kept: 48.
 - **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
   .control block first and then the deck's own .tran, so a `run` in .control
   doubled the run. Fix: the symbols bench runs its transient only in .control;
