@@ -3,31 +3,38 @@
 # Run by layout/Makefile in build/layout; writes drosq_ed.gds there.
 #
 # Floor plan (um; x to the right, y up). All routing is metal1/metal2 under the
-# MIMs; the hold caps' bottom plates (metal3, vss) shield the devices below.
-#   x -3..12   tap MIMs XQP, XQN (10x10) and the inp/inn stacks to their top plates
-#   x 13..60   hold MIM XCP (45x45, edp) over the CM-tap resistors XKP, XKN
+# MIMs; the caps' bottom plates (metal3) shield the devices below.
+#   x -108..-38 coupling MIMs XCCP, XCCN (33 x 45.5, 3 pF): bottom plates inp, inn
+#   x -35..11  bias-node MIM XCF (45x45, vb) over the resistors XDP, XDN, XBP, XBN
+#   x 13..60   hold MIM XCP (45x45, edp) over the replica-tap resistors XKP, XKN
 #   x 61..108  hold MIM XCN (45x45, edn); the matched array sits under the seam
+#   y -6..-2   metal2 lines of gp, gn, vb, inp, inn below the left part
 # Matched array, inside one substrate tap ring (x 42.4..66.2, y 12..32.6):
 #   follower row: D A B C E E C B A D  (A = XFP, B = XFN, C = XRP1, E = XRP2;
 #                 units W = 5, L = 0.5, two a device, common centroid, mirrored
 #                 halves, dummies D at the ends tied to vss)
 #   tail row:     D P N N P D          (P = XTP, N = XTN; units W = 4, L = 2)
-#   buses (m2):   gates inn, mid, inp above the followers; vss, edn, edp (tails),
+#   buses (m2):   gates gn, mid, gp above the followers; vss, edn, edp (tails),
 #                 edn, edp (followers), vdd between the rows; vbn below the tails.
 source [file join [file dirname [info script]] kit.tcl]
 load drosq_ed -force
 
-# --- MIMs: hold caps (top plate = edp, edn; bottom = vss) and tap caps (top = inp, inn; bottom = mid)
+# --- MIMs: hold caps (top plate = edp, edn; bottom = vss), the coupling caps
+# (bottom plate = inp, inn, the driven side; top = gp, gn, the gates) and the bias
+# node's cap (top = vb; bottom = vss, joined to XCP's)
 # (the generator stops at 30 um unless told; the kit's rules set no such bound)
 dev sky130_fd_pr__cap_mim_m3_1 XCP 13.2 0 w 45 l 45 wmax 45 lmax 45
 dev sky130_fd_pr__cap_mim_m3_1 XCN 61.3 0 w 45 l 45 wmax 45 lmax 45
-dev sky130_fd_pr__cap_mim_m3_1 XQP 0 0    w 10 l 10
-dev sky130_fd_pr__cap_mim_m3_1 XQN 0 11.6 w 10 l 10
+dev sky130_fd_pr__cap_mim_m3_1 XCF -35.0 0 w 45 l 45 wmax 45 lmax 45
+dev sky130_fd_pr__cap_mim_m3_1 XCCN -71.2 0 w 33 l 45.5 wmax 45.5 lmax 45.5
+dev sky130_fd_pr__cap_mim_m3_1 XCCP -107.4 0 w 33 l 45.5 wmax 45.5 lmax 45.5
 
-# --- CM-tap resistors: 14-segment snakes of res_high_po 0.35; l 38.75 a segment
-# extracts as 540 um. Both ends at the bottom: XKP inp|mid, XKN mid|inn.
-set res {XKP 15.0 inp mid XKN 27.0 mid inn}
-set ry {inp 2.6 mid 1.8 inn 1.0}   ;# m2 lines below the resistors, mid between
+# --- Resistors. Replica tap under XCP: 14-segment snakes of res_high_po 0.35,
+# l 38.75 a segment (extracts as 540 um), XKP gp|mid, XKN mid|gn. Under XCF: the
+# bias node's DC feeds XDP inp|vb, XDN vb|inn (as the tap) and the gate resistors
+# XBP gp|vb, XBN vb|gn (8 segments). Both ends of each at the bottom.
+set res {XKP 15.0 gp mid XKN 27.0 mid gn}
+set ry {gp 2.6 mid 1.8 gn 1.0}   ;# m2 lines below the tap, mid between
 foreach {name x na nb} $res {
     dev sky130_fd_pr__res_high_po_0p35 $name $x 4.0 w 0.35 l 38.75 nx 14 snake 1 guard 0
     foreach xt [list [expr {$x + 0.175}] [expr {$x + 10.965}]] net [list $na $nb] {
@@ -37,17 +44,30 @@ foreach {name x na nb} $res {
         stack $xt [dict get $ry $net] m1 m2
     }
 }
+# lines below the caps for the left part: m2, one a net
+set ly {gp -2.6 gn -3.4 vb -4.2 inp -5.0 inn -5.8}
+set res2 {XDP -34.0 14 inp vb XDN -22.0 14 vb inn XBP -9.6 8 gp vb XBN -2.4 8 vb gn}
+foreach {name x n na nb} $res2 {
+    dev sky130_fd_pr__res_high_po_0p35 $name $x 4.0 w 0.35 l 38.75 nx $n snake 1 guard 0
+    set xe [expr {$x + 0.175 + ($n - 1) * 0.83}]
+    foreach xt [list [expr {$x + 0.175}] $xe] net [list $na $nb] {
+        rect li [expr {$xt - 0.175}] 3.0 [expr {$xt + 0.175}] 4.0
+        stack $xt 3.3 li m1
+        wire m1 0.3 [list $xt 3.3 $xt [dict get $ly $net]]
+        stack $xt [dict get $ly $net] m1 m2
+    }
+}
 
 # --- Matched array
 set X0 42.4; set Y0 12.0; set X1 66.2; set Y1 32.6   ;# tap ring centre line
 set FX 44.0; set TX 43.5                              ;# row origins
 proc Y {dy} { return [expr {$::Y0 + $dy}] }
-set bus {vbn 1.0 vss 7.0 ednt 7.8 edpt 8.6 edn 9.4 edp 10.2 vdd 11.0 inn 18.0 mid 18.8 inp 19.6}
+set bus {vbn 1.0 vss 7.0 ednt 7.8 edpt 8.6 edn 9.4 edp 10.2 vdd 11.0 gn 18.0 mid 18.8 gp 19.6}
 proc by {net} { return [Y [dict get $::bus $net]] }
 ptap_ring $X0 $Y0 $X1 $Y1
 
 # followers: {gate source drain-side} a unit; drain (vdd) stripe on the outer side
-set fol {D - - A inp edp B inn edp C mid edn E mid edn E mid edn C mid edn B inn edp A inp edp D - -}
+set fol {D - - A gp edp B gn edp C mid edn E mid edn E mid edn C mid edn B gn edp A gp edp D - -}
 set i 0
 foreach {u g s} $fol {
     set x [expr {$FX + 2.0 * $i}]
@@ -100,22 +120,40 @@ foreach {a b x} {edpt edp 64.3 ednt edn 65.1} {
     stack $x [by $a] m1 m2; stack $x [by $b] m1 m2
 }
 
-# --- gates: inp, mid, inn from the resistors (below) up the left side to the array,
-# mid between inp and inn all the way, so that both inputs load it alike
-foreach {net xv} {inp 39.6 mid 40.4 inn 41.2} {
+# --- gates: gp, mid, gn from the tap (below) up the left side to the array,
+# mid between gp and gn all the way, so that both gates load it alike
+foreach {net xv} {gp 39.6 mid 40.4 gn 41.2} {
     wire m2 0.4 [list 63.0 [by $net] $xv [by $net] $xv [dict get $ry $net]]
 }
-wire m2 0.4 {-1.6 2.6 39.6 2.6}
-wire m2 0.4 {10.85 1.8 40.4 1.8}
-wire m2 0.4 {-2.9 1.0 41.2 1.0}
-# tap caps: mid to both bottom plates; inp, inn up to the top plates on metal4
-# (vias to a bottom plate sit in its contact strip, clear of the capm)
-stack 10.85 1.8 m2 m3
-rect m3 1.0 10.2 3.0 11.8
-stack -1.6 2.6 m2 m4
-wire m4 0.6 {-1.6 2.6 -1.6 5.0 1.5 5.0}
-stack -2.9 1.0 m2 m4
-wire m4 0.6 {-2.9 1.0 -2.9 16.8 1.5 16.8}
+wire m2 0.4 {12.0 2.6 39.6 2.6}
+wire m2 0.4 {25.8 1.8 40.4 1.8}
+wire m2 0.4 {12.8 1.0 41.2 1.0}
+# gp, gn up from the lines below the caps (metal1 between XCF and XCP)
+foreach {net x} {gp 12.0 gn 12.8} {
+    wire m1 0.3 [list $x [dict get $ly $net] $x [dict get $ry $net]]
+    stack $x [dict get $ly $net] m1 m2
+    stack $x [dict get $ry $net] m1 m2
+}
+# lines below the caps
+wire m2 0.4 {-91.0 -2.6 12.0 -2.6}
+wire m2 0.4 {-55.0 -3.4 12.8 -3.4}
+wire m2 0.4 {-23.035 -4.2 -2.225 -4.2}
+wire m2 0.4 {-108.0 -5.0 -33.825 -5.0}
+wire m2 0.4 {-72.0 -5.8 -11.035 -5.8}
+# coupling caps: top plates (gp, gn) down on metal4 to their lines; bottom plates
+# (inp, inn) down on metal3 from their contact strips
+foreach {net xc} {gp -91.0 gn -55.0} {
+    wire m4 0.8 [list $xc 1.0 $xc [dict get $ly $net]]
+    stack $xc [dict get $ly $net] m2 m4
+}
+foreach {net xs} {inp -73.55 inn -37.35} {
+    wire m3 0.6 [list $xs 2.0 $xs [dict get $ly $net]]
+    stack $xs [dict get $ly $net] m2 m3
+}
+# bias node's cap: top plate (vb) down on metal4; bottom plate joined to XCP's (vss)
+wire m4 0.8 {-12.5 1.0 -12.5 -4.2}
+stack -12.5 -4.2 m2 m4
+rect m3 10.0 20.0 14.5 22.0
 
 # --- hold caps: top plates out below the caps, down the right of the ring on metal1
 foreach {net xc xv} {edp 50.0 67.8 edn 70.0 68.6} {
@@ -136,8 +174,8 @@ foreach net {vdd vbn} { wire m2 0.4 [list 65.1 [by $net] 75.0 [by $net]] }
 
 # --- ports
 foreach net {vdd vss vbn} { pin $net m2 74.4 [expr {[by $net] - 0.2}] 75.0 [expr {[by $net] + 0.2}] }
-pin inp m2 2.0 2.4 3.0 2.8
-pin inn m2 2.0 0.8 3.0 1.2
+pin inp m2 -108.0 -5.2 -107.0 -4.8
+pin inn m2 -72.0 -6.0 -71.0 -5.6
 pin edp m2 55.0 -2.0 56.0 -1.6
 pin edn m2 69.0 -2.0 69.6 -1.6
 
