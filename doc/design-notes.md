@@ -121,6 +121,23 @@ BENCH --corner CORNER` unless a note says otherwise.
   pulled the replica hold node to 2 mV and the rejection was 11.4 dB. Fix: hold
   nodes raised to about 0.19 V (vcm_ed) and the follower widened (W 64 to 128) to
   keep the output at or under 1.2 V at ss_cold: 14 dB (ed bench, tt).
+- **Common-mode rejection missed at ss with low passives** (crossings, make
+  -C sweeps crossings): 11.5 dB (ss, 1.62 V, -20 C, res and cap low) and
+  11.7 dB (the same at 1.98 V) against the 12 dB row, extracted detector.
+  Cause: the hold nodes sit at vcm_ed minus a follower's Vgs, 0.15-0.2 V
+  (0.152 V at res low); a 0.3 V common-mode tone swings them by about 0.23 V,
+  and at its troughs every tail runs out of drain voltage and both hold nodes
+  are pinned near 0 V, so edp - edn dips from 73 to 12 mV for a quarter of
+  each period. The rejection tracked the hold level at every corner. Raising
+  the level was out (out_dc_high already 1.19 V at ss_cold). Fix: each input
+  drives its follower's gate through 3 pF of MIM, the gate held through
+  280 kOhm at vb, a quiet copy of the inputs' DC (500 kOhm from each input,
+  4.1 pF to vss): the gates get about 70% of the 250 kHz common mode and the
+  troughs stay clear; the replica's tap moved to the gates. 21.7-26.3 dB at
+  the three corners and all six crossings (extracted); the tones fell 2-5%;
+  the detector's area went from 5,301 to 11,251 um2. Tried: 1 pF couplings
+  (37.6 dB, tone -12%), 2 pF (tone -6.4% extracted). The crossing case stays
+  as the row ed_cm_rejection_rclow (signoff/drosq_ed_crossing.toml).
 - **POR supply detector, first version** (a PMOS-limited lvt diode): in weak
   inversion the limiter never limited; the detector let go at 0.6 V and por_ok
   followed the supply. Fix: a new detector.
