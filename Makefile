@@ -6,6 +6,9 @@
 #   make demo       the whole macro at tt on the eight-symbol stimulus: each
 #                   symbol's phase and decision
 #   make seq-test   the sequencer's self-checking bench in Icarus
+#   make crossings  each block's shortest bench at the crossings of the ranges,
+#                   outside CI (sweeps/Makefile; results in sweeps/)
+#   make modes      the whole macro through mode changes, outside CI (sweeps/)
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -28,13 +31,23 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout test pytest signoff demo seq-test clean
-all: seq layout
+.PHONY: all seq layout extract test pytest signoff demo seq-test crossings modes clean
+all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
 # Drawn blocks: Magic Tcl from the kit's device generators (layout/).
 layout:
 	$(MAKE) -C layout
+
+# Their extraction (Magic, through signoff extract, with wiring capacitance),
+# parallel fingers merged into one device each as the schematic writes them
+# (tools/merge_fingers.py): what every bench of signoff/drosq.toml simulates.
+DRAWN := drosq_ed drosq_nauta1 drosq_nauta2
+extract: layout
+	@for c in $(DRAWN); do \
+	  signoff extract signoff/$$c.toml $$c || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; \
+	done
 
 # Flat gate netlist on the kit's cells: flops by dfflibmap, logic by abc.
 $(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
@@ -82,6 +95,10 @@ $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 	@mkdir -p $(SEQ)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ -s tb_drosq_seq \
 	  tests/seq/tb_drosq_seq.sv rtl/drosq_seq.sv $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+# Runs kept out of CI, with recorded results (sweeps/).
+crossings modes: all
+	$(MAKE) -C sweeps $@
 
 clean:
 	rm -rf build

@@ -16,17 +16,28 @@ nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po.
 ```
           +------------------------------------------------------------------------+
  inp/inn -+-> ACC0 --> NAUTA1 --> ACC1 --> NAUTA2 --> ACC2 --> ED + replica --> SF -+-> outp/outn
-          |  20 pF,fs   (g0)      10 pF     (g1)      10 pF    (squares)      x2   |   (2 pF each)
+          |  26 pF,fs   (g0)      15 pF     (g1)      15 pF    (squares)      x2   |   (2 pF each)
           |    ^vcm1 <- replica    ^vcm2 <- replica     ^vcm_ed                     |
  ibias ---+-> BIAS: cascoded mirrors, power-down, bias_ok, por_ok -> vbp1 vbp2 vb_sf vbn_ed vcm_ed
- en, clk -+-> clock gate (kit AND) -> SEQ (SystemVerilog, sky130_fd_sc_hd) -> pon, fs --+-> ready
+ en, clk -+-> clock gate (kit AND3: clk, en, clk_on) -> SEQ (SystemVerilog) -> pon, fs -+-> ready
  g1, g0 --+-> input-segment selects of NAUTA2 / NAUTA1 (static pins)                   |
           +------------------------------------------------------------------------+
 ```
 
 Ports: `.subckt drosq vdd vss inp inn en g1 g0 clk ibias outp outn ready`
 (spice/drosq.spice). Gain code g1 g0 = 11 is the top setting; g0 low steps
-NAUTA1 by 6 dB, g1 low steps NAUTA2 by 12 dB.
+NAUTA1 by 6 dB, g1 low steps NAUTA2 by 12 dB. The clock stops at the pin gate
+while en is low and once the sequence is done (the sequencer drops clk_on at
+the falling edge after ready): after ready nothing in the macro switches with
+the clock.
+
+Drawn blocks (Magic Tcl from the kit's device generators, `layout/`; DRC clean
+and LVS matched by `signoff run` on their own configurations; every bench
+simulates their extracted netlists): the detector drosq_ed (11,251 um2), NAUTA1
+(60,241 um2) and NAUTA2 (36,608 um2). The bias, the AC couplings, the output
+followers and the top are schematics with estimated wire loads.
+
+![NAUTA1](doc/drosq_nauta1_layout.png) ![NAUTA2](doc/drosq_nauta2_layout.png) ![detector](doc/drosq_ed_layout.png)
 
 ## Results
 
@@ -89,8 +100,9 @@ plan's 1.2 V window, while the quiescent level is 1.187 V (bench ed).
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine
-(`signoff help`), with ngspice, Yosys (read_slang built in), Icarus Verilog and
-the sky130A kit under `$PDK_ROOT`. Only a run whose last line is
+(`signoff help`), with ngspice, Yosys (read_slang built in), Icarus Verilog,
+Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `.ci/run` checks
+each before it starts. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on the
 list of what is not met, `signoff/pending`.
 
@@ -98,17 +110,28 @@ list of what is not met, `signoff/pending`.
 
 - `make demo`: runs the whole macro with its sequencer at tt on the
   eight-symbol stimulus (bench symbols) and prints each symbol's phase and
-  decision (one 97.5 us transient of the whole macro: about an hour on one core).
+  decision (one 97.5 us transient of the whole macro: about 25 minutes of one
+  core).
 - `make test`: the Python tests, the sequencer's Icarus bench, then
   `signoff run` whole on every configuration in signoff/.
 - `make`: synthesises the sequencer with Yosys to sky130_fd_sc_hd and writes its
   SPICE netlist of kit cells (build/seq/drosq_seq.spice), which every
-  whole-macro deck simulates as the kit's transistors.
+  whole-macro deck simulates as the kit's transistors; draws the layouts
+  (`make layout`: build/layout/*.gds; `make -C layout png` renews the PNGs).
+- `make crossings`: each block's shortest bench once at the crossings of the
+  specification's ranges (sweeps/crossings.toml), outside CI; writes
+  sweeps/crossings-results.md.
+- `make modes`: the whole macro through a supply ramp with en high, a late and
+  an absent reference, and at a small input at both carrier offsets, at
+  ss_cold and ff_hot (sweeps/modes.toml), outside CI; writes
+  sweeps/modes-results.md.
 
 ## Layout of the repository
 
 `spice/` one block a file and the top; `rtl/` the sequencer; `benches/` plain
-ngspice decks; `model/` the phase measurement (`model/phase.py`); `tools/` the
-gate-netlist-to-SPICE writer; `tests/` pytest and the sequencer's Icarus bench;
-`signoff/` the configuration, the locked limits copy and `pending`; `doc/` the
-design notes and the review table.
+ngspice decks; `layout/` the Magic Tcl of the drawn blocks; `model/` the phase
+and settling measurement (`model/phase.py`); `tools/` the gate-netlist-to-SPICE
+writer; `tests/` pytest and the sequencer's Icarus bench; `signoff/` the
+configurations, the locked limits copy and `pending`; `sweeps/` the runs kept
+out of CI and their recorded results; `doc/` the design notes, the review table
+(`doc/design_review.rst`) and the layout plots.

@@ -248,6 +248,21 @@ BENCH --corner CORNER` unless a note says otherwise.
   10.4 us with fs at 48 cycles; with fs at 128 cycles (8 us) settle moved to
   11.75 us and the margin to 7.4 us (`signoff sim sweeps/modes.toml modes
   --corner ss_cold --at amp=1m --at fc=5meg`, schematic stages). Kept: 48.
+- **The drawn stages doubled the whole-macro run's cost.** Magic extracts
+  every finger and every array unit as a device of its own: NAUTA1's 67
+  instances came out as 622 transistors, NAUTA2's as 370, so the macro's
+  transistor count doubled and the symbols run passed 60 minutes of one core
+  at each corner (signoff run of this configuration, cut short). Fix: `make`
+  merges each group of parallel fingers (same drain and source in either
+  order, gate, bulk, model, length and width) into one device with the widths
+  and junction areas summed and nf set, as the schematic writes it
+  (tools/merge_fingers.py, with tests; NAUTA1 73 devices, NAUTA2 73, the
+  detector 7), and the configuration simulates that netlist
+  (`extracted = ...`, which signoff matches against the schematic); the
+  wiring capacitance is kept whole. The merged netlist reads 0.1-0.2 dB less
+  gain per stage than Magic's own (ac, ff_hot: chain 36.33 dB); BSIM4's nf
+  treats the shared diffusion of the fingers, where separate devices do not.
+  Each block's own analog configuration still judges Magic's netlist as it is.
 - **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
   .control block first and then the deck's own .tran, so a `run` in .control
   doubled the run. Fix: the symbols bench runs its transient only in .control;
