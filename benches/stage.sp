@@ -240,8 +240,10 @@ let cm = db((v(n2p) + v(n2n))/(v(a1p) + v(a1n)))
 set cm2 = "$&cm"
 alter Vsp ac=0
 alter Vsn ac=0
-* --- compression at 6 MHz: one transient, 40 points a cycle, 160 cycles -------------
-tran 4.1667n 26.67u 0 4.1667n
+* --- compression at 6 MHz: one transient, 20 points a cycle, 160 cycles -------------
+* (40 points a cycle read the swing 0.7% higher and each stage's gain 0.05 dB higher, at
+* 1.5 times the cost: ss_cold, one sample, extracted stages)
+tran 8.3333n 26.67u 0 8.3333n
 linearize v(a0p) v(a0n) v(n1p) v(n1n) v(a1p) v(a1n) v(n2p) v(n2n)
 let ci = cos(2*pi*6meg*time)
 let si = sin(2*pi*6meg*time)
@@ -249,15 +251,15 @@ let u0 = v(a0p) - v(a0n)
 let u1 = v(n1p) - v(n1n)
 let u2 = v(a1p) - v(a1n)
 let u3 = v(n2p) - v(n2n)
-let ncy = floor(length(time)/40) - 1
+let ncy = floor(length(time)/20) - 1
 let amp0 = vector(ncy)
 let amp1 = vector(ncy)
 let amp2 = vector(ncy)
 let amp3 = vector(ncy)
 let k = 0
 while k < ncy
-  let i0 = 40*k
-  let i1 = 40*k + 39
+  let i0 = 20*k
+  let i1 = 20*k + 19
   let x = 2*mean(u0[i0,i1]*ci[i0,i1])
   let y = 2*mean(u0[i0,i1]*si[i0,i1])
   let amp0[k] = sqrt(x^2 + y^2)
