@@ -31,20 +31,22 @@ stands in ``signoff/pending``.
        they drive; switched R-C input dummies keep each stage's input
        admittance the same at every gain code
      - rows gain and gain_steps at every corner (bench ac, all four codes)
-     - closed on the schematic (bench ac): see README results
+     - closed, extracted stages: gain 36.33 dB worst (ff_hot), steps 5.89-6.28
+       dB (bench ac; README results)
    * - R2
      - NMOS-only rails cannot swing: the chain would be a hard limiter
      - S
      - Nauta's six CMOS inverters on one current-fed rail
      - bench stage prints swing1db_mv; bench symbols prints tone_mv
-     - closed on the schematic (bench stage, bench symbols)
+     - closed, extracted stages: 1 dB swing 89.6-140 mV at ss_cold and
+       ff_hot, 20 samples (bench stage)
    * - R3
      - noise about 15.5 nV/rtHz at ff_hot (row 15)
      - S
      - inverter gm of both devices; NAUTA1 gm1 >= 0.75 mS a side at 85 C; ACC0
        >= 6 pF with >= 270 kOhm; noise budgeted at 85 C
      - row noise at every corner; bench noise prints its contributors
-     - closed on the schematic (bench noise); budget margin: see D3
+     - closed, extracted stages: 13.45 nV/rtHz at ff_hot (bench noise)
    * - R4
      - a clipped NAUTA2 output's common-mode wave passes the detector: tone
        10-25 mV instead of about 200 mV
@@ -52,8 +54,12 @@ stands in ``signoff/pending``.
      - replica gates at the inputs' own common mode, through a compensated
        R-C divider (a capacitive tap held through a resistor would lose the
        250 kHz common mode)
-     - project row ed_cm_rejection (bench ed, >= 12 dB)
-     - closed on the schematic (bench ed)
+     - project rows ed_cm_rejection (bench ed, >= 12 dB, three corners) and
+       ed_cm_rejection_rclow (the crossings with low passives,
+       signoff/drosq_ed_crossing.toml)
+     - closed, extracted detector: 21.7-26.3 dB at the three corners and the
+       six crossings, after the crossings found 11.5 dB at ss with low
+       passives and the detector's gates were AC-coupled (design notes)
    * - R5
      - the cross-coupled pair latches in a mismatch sample; a latched sample
        reads a small loop gain and passes falsely
@@ -61,8 +67,9 @@ stands in ``signoff/pending``.
      - Inv3..Inv6 devices WL >= 15 um2, separate instances, nominal L about
        0.87; the stage bench reads a latched stage as loop_gain >= 1
      - row stability, 20 samples at every corner, at the stage's own
-       operating point (see D1)
-     - see D1
+       operating point (see D1); the bench reads a latched or rail-stuck
+       stage as at least 1
+     - closed, extracted stages: worst 0.926 (ss_cold, sample 6; bench stage)
    * - R6
      - power-up with en already high: flops start at random, ready may rise
        with the bias off
@@ -132,26 +139,42 @@ stands in ``signoff/pending``.
        its outputs sat up to 61 mV apart
      - S
      - the stage bench measures at the operating point that the macro's own
-       bias and couplings give; the circuit is mended, not the bench
-     - rows cm_gain and stability, 20 samples at every corner; project row on
-       each stage's untrimmed output split against its 1 dB swing
-     - open
+       bias and couplings give, no servo; the circuit is mended: each stage's
+       cross-coupled pair is AC-coupled (DC differential gain about -1.7 dB,
+       so offset is no longer amplified), the rails are decoupled, NAUTA2's
+       replica has four fingers
+     - rows cm_gain and stability, 20 samples at every corner; project row
+       stage_split (each stage's untrimmed output split against half its 1 dB
+       swing, 20 samples at every corner)
+     - closed, extracted stages, ss_cold and ff_hot, 20 samples each:
+       cm_gain -1.30 dB worst (ss_cold, sample 20), stability 0.926,
+       stage_split 0.040 (bench stage); tt in the CI run
    * - D2
      - the whole-macro transient cost about 60 min of one core a corner;
        ``.ci/run`` took about 65 min (aim 30, limit 120)
      - S
      - profile, then cut the run without losing the kit cells as transistors,
-       real clock edges or the stimulus
+       real clock edges or the stimulus: the pin gate also stops the clock
+       after ready, KLU, a 20 ns largest step; the drawn stages' fingers
+       merged in the simulated extraction
      - CI wall time in the README, on 8 cores and once on 2
-     - open
+     - partly closed: 65,331 to 45,959 time points; 25.3 min of one core on
+       a loaded machine before the stages were drawn, against the plan's 20;
+       two attempts without the clock's breakpoints miscounted (design
+       notes); CI times in the README
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic
      - M
-     - restore the budgets on the schematic before drawing
+     - restore the budgets on the schematic before drawing: more rail current
+       (138 and 66 uA), larger couplings
      - rows gain and noise at every corner, on the extracted stages;
        ``make crossings``
-     - open
+     - budgets restored on the schematic (gain 39.12 dB, noise 13.38 nV/rtHz
+       at ff_hot); the drawn stages then took 2.5 dB: 36.33 dB at ff_hot
+       extracted, the row met by 0.33 dB and by 0.07 dB at the fast, hot,
+       low-supply crossing (sweeps/crossings-results.md). Thin: open as a
+       margin, not as a row
    * - D4
      - at the 4 mV carrier and top gain the chain runs far into compression;
        no gain code's input range is known
@@ -181,5 +204,10 @@ stands in ``signoff/pending``.
      - find the slow mechanism and remove it, or count ready from the worst
        case with margin
      - settle and ready margin at the low end of the input range and at both
-       carrier offsets, ss_cold and ff_hot (make target, recorded)
-     - open
+       carrier offsets, ss_cold and ff_hot (``make modes``, recorded in
+       sweeps/modes-results.md)
+     - mechanism found (ACC0's coupled nodes 60-90 mV off vcm1 when fs falls,
+       relaxing through the bias resistors, about 8 us); with the AC-coupled
+       pairs the creep is small: settle 8.75 us, ready margin 10.4 us at
+       ss_cold, 1 mV carrier at 5 MHz (schematic stages); a longer
+       fast-settle made it worse (design notes)

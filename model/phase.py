@@ -153,14 +153,19 @@ def rise_time(time, value, level, after):
     return None
 
 
-def measure(path, vdd):
-    """The figures of one run of the bench, as (name, value) pairs in print order."""
+def read_outputs(path):
+    """time, outp, outn and ready of a bench's waveform file."""
     names, data = read_waveform(path)
     wanted = ["time", "v(outp)", "v(outn)", "v(ready)"]
     lower = [n.lower() for n in names]
     if any(w not in lower for w in wanted):
         raise MeasureError(f"{path}: columns {names}, wanted {wanted}")
-    time, outp, outn, ready = (data[:, lower.index(w)] for w in wanted)
+    return tuple(data[:, lower.index(w)] for w in wanted)
+
+
+def measure(path, vdd):
+    """The figures of one run of the bench, as (name, value) pairs in print order."""
+    time, outp, outn, ready = read_outputs(path)
     diff = outp - outn
 
     settle, final = settle_time(time, diff)
@@ -191,12 +196,7 @@ def measure_steady(path, vdd, t0, end):
     and ready_margin_us are not printed and ready_max_v says how high it came
     (the case of a missing reference, where ready must never rise).
     """
-    names, data = read_waveform(path)
-    wanted = ["time", "v(outp)", "v(outn)", "v(ready)"]
-    lower = [n.lower() for n in names]
-    if any(w not in lower for w in wanted):
-        raise MeasureError(f"{path}: columns {names}, wanted {wanted}")
-    time, outp, outn, ready = (data[:, lower.index(w)] for w in wanted)
+    time, outp, outn, ready = read_outputs(path)
     if time[-1] < end - 1e-9:
         raise MeasureError(f"{path}: the run ends at {time[-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
     settle, final = settle_time(time, outp - outn, t0, end)
