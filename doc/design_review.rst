@@ -159,9 +159,10 @@ stands in ``signoff/pending``.
        merged in the simulated extraction
      - CI wall time in the README, on 8 cores and once on 2
      - partly closed: 65,331 to 45,959 time points; 25.3 min of one core on
-       a loaded machine before the stages were drawn, against the plan's 20;
-       two attempts without the clock's breakpoints miscounted (design
-       notes); CI times in the README
+       a loaded machine before the stages were drawn, 27-33 min a corner in
+       the CI run of commit 3f6e4f5 with the drawn stages, against the plan's
+       20; two attempts without the clock's breakpoints miscounted (design
+       notes); CI 42 min on six cores (README); open
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic

@@ -41,61 +41,65 @@ followers and the top are schematics with estimated wire loads.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet): the leaf blocks'
-hand-written SPICE with junction areas and estimated wire loads, the kit's
-standard cells from their extracted layouts. Each comes from the named bench of
-`signoff/drosq.toml`, from `signoff run signoff/drosq.toml` in a fresh clone as
-CI runs it (the symbols figures from `signoff sim signoff/drosq.toml symbols
---corner C` on the same circuit), worst over
-the corners tt, ss_cold and ff_hot and, where a row has samples, over 20
-fixed-seed mismatch samples at each. "Met" means met at every corner the row
-names; a row not met stands in `signoff/pending` with its figure.
+Every figure below is from one run of `.ci/run` in a fresh clone of commit
+3f6e4f5 with CI=true and an empty HOME (`signoff run` of each configuration in
+signoff/), on this 8-core machine: NAUTA1, NAUTA2 and the detector simulated
+from their extracted layouts (Magic, wiring capacitance, parallel fingers
+merged), the bias, AC couplings, output followers and top from their
+schematics with estimated wire loads, the sequencer's kit cells from their
+extracted layouts. (signoff prints "met on the schematic" for a run in which
+any block is a schematic.) Worst over tt, ss_cold and ff_hot and, where a row
+has samples, over 20 fixed-seed mismatch samples at each. A row not met stands
+in `signoff/pending`.
 
-| row | figure (worst) | limit | met | source |
-|---|---|---|---|---|
-| function_tt | 0 wrong symbols at tt | 0 | yes | schematic with the sequencer on transistors, bench symbols |
-| function | 0 wrong symbols at tt, ss_cold, ff_hot | 0 | yes | as function_tt |
-| phase_error | 0.38 deg (ss_cold); 0.16 tt, 0.06 ff_hot | <= 10 deg | yes | bench symbols, model/phase.py |
-| settle | 10.75 us (ss_cold); 7.0 tt, 7.25 ff_hot | <= 20 us | yes | bench symbols |
-| ready_after_settle | 8.39 us (ss_cold); 12.14 tt, 11.89 ff_hot | >= 0 us | yes | bench symbols (ready at 19.14 us from en) |
-| gain | 36.96 dB (ff_hot); 38.16 tt, 38.74 ss_cold | >= 36 dB | yes | schematic, bench ac |
-| gain_steps | 5.90 to 6.25 dB | 5..7 dB | yes | schematic, bench ac |
-| noise | 14.41 nV/rtHz (ff_hot); 12.72 tt, 11.45 ss_cold | <= 15 | yes | schematic, bench noise (.noise) |
-| psrr | 54.9 dB (ss_cold, sample 6) | >= 30 dB | yes | schematic, bench psrr, 20 samples a corner |
-| psrr_stretch | 54.9 dB | >= 40 dB (stretch) | yes | as psrr |
-| cm_gain | -1.11 dB (ss_cold, nominal) | <= 0 dB | yes | schematic, bench stage |
-| stability | 0.908 (ss_cold, sample 3) | <= 0.95 | yes | schematic, bench stage, 20 samples a corner |
-| idd_active | 172.6 uA (tt), after ready, clock running | <= 300 uA | yes | schematic, bench idd at tt |
-| idd_off | 0.027 uA (ff_hot), en low, clock running | <= 1 uA | yes | schematic, bench idd at ff_hot |
-| model_agreement | - | <= 1.5 dB | not built | pending: the model |
-| model_evm | - | <= 12 % (stretch) | not built | pending: the model |
-| sequencer_bench | 0 failures | 0 | yes | Icarus, bench seq (tests/seq) |
-| sequencer_reset | 0 unknown outputs | 0 | yes | Icarus, bench seq |
-| sequencer_setup, _hold, _route | - | >= 0 ns, 0 | not built | pending: the flow |
+| row | figure (worst) | limit | met |
+|---|---|---|---|
+| function_tt, function | 0 wrong symbols at tt, ss_cold, ff_hot | 0 | yes |
+| phase_error | 0.179 deg (ss_cold); 0.171 tt, 0.052 ff_hot | <= 10 deg | yes |
+| settle | 11.0 us (ss_cold, ff_hot); 10.75 tt | <= 20 us | yes |
+| ready_after_settle | 8.14 us (ff_hot); 8.39 tt (ready 19.14 us from en) | >= 0 us | yes |
+| gain | 36.33 dB (ff_hot); 37.94 tt, 39.03 ss_cold | >= 36 dB | yes, by 0.33 dB |
+| gain_steps | 5.89 to 6.28 dB | 5..7 dB | yes |
+| noise | 13.53 nV/rtHz (ff_hot); 11.96 tt, 10.77 ss_cold | <= 15 | yes |
+| psrr | 59.5 dB (ss_cold, sample 16) | >= 30 dB | yes |
+| psrr_stretch | 59.5 dB | >= 40 dB (stretch) | yes |
+| cm_gain | -1.30 dB (ss_cold, sample 20) | <= 0 dB | yes |
+| stability | 0.926 (ss_cold, sample 6) | <= 0.95 | yes |
+| idd_active | 229.3 uA (tt), after ready, clock running | <= 300 uA | yes |
+| idd_off | 0.028 uA (ff_hot), en low, clock running | <= 1 uA | yes |
+| model_agreement | - | <= 1.5 dB | not built (pending: the model) |
+| model_evm | - | <= 12 % (stretch) | not built |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 | yes |
+| sequencer_setup, _hold, _route | - | >= 0 ns, 0 | not built (pending: the flow) |
 
-The project's own rows (design review and its second reading):
+The project's own rows:
 
-| row | figure (worst) | limit | met | source |
-|---|---|---|---|---|
-| ed_cm_rejection (R4) | 13.5 dB (ff_hot); 14.0 tt, 15.0 ss_cold | >= 12 dB | yes | schematic, bench ed |
-| out_dc_high, out_dc_low (R10) | 1.187 V (ss_cold), 0.911 V (ff_hot) | 0.4..1.2 V | yes | schematic, bench ed |
-| sf_headroom (R10) | 0.43 V (ss_cold) | >= 0.15 V | yes | schematic, bench ed |
-| por_slow_ramp (second review, case 1) | 1.18 V (ff_hot) to 1.36 V (ss_cold) | 1.0..1.55 V | yes | schematic, bench bias |
-| bias_ok_hysteresis (case 2) | 0.088 uA (ss_cold) | >= 0.05 uA | yes | schematic, bench bias |
+| row | figure (worst) | limit | met |
+|---|---|---|---|
+| stage_split (review D1) | 0.040 (ss_cold, sample 18) | <= 1 | yes |
+| ed_cm_rejection (R4) | 22.7 dB (ff_hot) | >= 12 dB | yes |
+| ed_cm_rejection_rclow (R4, crossings) | 21.7 dB (ss, 1.62 V, -20 C, low passives) | >= 12 dB | yes |
+| out_dc_high, out_dc_low (R10) | 1.187 V (ss_cold), 0.910 V (ff_hot) | 0.4..1.2 V | yes |
+| sf_headroom (R10) | 0.43 V (ss_cold) | >= 0.15 V | yes |
+| por_slow_ramp (second review, case 1) | 1.18 V (ff_hot) to 1.36 V (ss_cold) | 1.0..1.55 V | yes |
+| bias_ok_hysteresis (case 2) | 0.089 uA (ss_cold) | >= 0.05 uA | yes |
+| ed_tone, nauta1_gain, nauta2_gain (each drawn block alone, Magic's extraction) | within their windows at three corners | - | yes |
 
-Printed, not gated: each stage's output swing at 1 dB compression (bench
-stage, swing1db_mv: 79 to 100 mV nominal), the noise contributors (bench noise:
-source 8.1, NAUTA1 input 6.5, NAUTA1 loads 6.9 nV/rtHz at tt), each symbol's
-phase and decision (bench symbols: tone_mv 27-29 mV, the common rotation
--10.7 to -10.9 deg), the outputs' DC level (benches symbols and idd).
+With the signal on, the outputs' DC level at ss_cold is 1.185 V (bench
+symbols, outp_dc_v). The tone at the outputs is 23.6 to 27.8 mV peak
+(tone_mv). Known weakness: the gain row is met by 0.33 dB at ff_hot and by
+0.07 dB at the fast, hot, low-supply crossing; the drawn stages cost 2.5 dB
+against their schematic (design notes). Runs outside CI, recorded:
+`sweeps/crossings-results.md` (six crossings, every row met) and
+`sweeps/modes-results.md` (supply ramp, late and absent reference, small
+input at both offsets).
 
-Known weaknesses, not rows: the rail source of each Nauta stage keeps 0.18 V at
-ss_cold against the plan's 0.2 V; in the mismatch run the stages' common-mode
-gain reaches +0.65 dB in its worst sample (the row is judged on the nominal
-circuit, -1.11 dB); the detector's common-mode rejection is 13.5 to 15 dB for a
-common-mode tone as large as the envelope tone; with the signal on, the output's
-DC level at ss_cold is 1.214 V on one side (bench symbols), 14 mV above the
-plan's 1.2 V window, while the quiescent level is 1.187 V (bench ed).
+CI time: that `.ci/run` took 42 min (2,530 s) on six of the machine's cores
+(`taskset -c 2-7`) while a second `.ci/run` of the same commit ran on the other
+two; signoff's spec check of signoff/drosq.toml was 2,264 s of it. The
+whole-macro symbols run took 27 to 33 minutes of one core a corner in that run
+(ngspice's CPU time, sampled every 30 s), the idd run 15 to 19. The plan's aims, 20 minutes a corner and 30 minutes of CI,
+are not met (doc/design_review.rst, D2).
 
 ## Tools
 
