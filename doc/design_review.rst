@@ -79,7 +79,10 @@ stands in ``signoff/pending``.
      - Icarus case with en high from time 0 (bench seq); whole-macro
        supply-ramp run, 10 us ramp with en high, ss_cold and ff_hot (make
        target, recorded)
-     - logic case closed (bench seq, 0 failures); whole-macro run open
+     - closed: logic case (bench seq, 0 failures); whole macro with a 10 us
+       supply ramp and en high, extracted stages and detector: ready 8.45 us
+       after the output settled at ss_cold, 8.76 us at ff_hot (``make modes``,
+       sweeps/modes-results.md)
    * - R7
      - ibias 10 us late: ready rises before the output settles; with no ibias
        ready rises on a dead output
@@ -88,7 +91,10 @@ stands in ``signoff/pending``.
        AND en AND bias_ok
      - Icarus cases (bench seq); whole-macro runs with ibias 10 us late and
        absent (make target, recorded)
-     - logic cases closed (bench seq, 0 failures); whole-macro runs open
+     - closed: logic cases (bench seq, 0 failures); whole macro with ibias
+       10 us late: ready 7.14 us (ss_cold) and 7.32 us (ff_hot) after the
+       output settled; with no ibias ready never rose (highest 65 uV)
+       (``make modes``, sweeps/modes-results.md)
    * - R8
      - settle read in 4 us steps: a corner settling at 16.1 us reads 20
      - M
@@ -162,7 +168,7 @@ stands in ``signoff/pending``.
        a loaded machine before the stages were drawn, 27-33 min a corner in
        the CI run of commit 3f6e4f5 with the drawn stages, against the plan's
        20; two attempts without the clock's breakpoints miscounted (design
-       notes); CI 42 min on six cores (README); open
+       notes); CI 42 min on six cores and 90 min on two (README); open
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic
@@ -207,8 +213,10 @@ stands in ``signoff/pending``.
      - settle and ready margin at the low end of the input range and at both
        carrier offsets, ss_cold and ff_hot (``make modes``, recorded in
        sweeps/modes-results.md)
-     - mechanism found (ACC0's coupled nodes 60-90 mV off vcm1 when fs falls,
-       relaxing through the bias resistors, about 8 us); with the AC-coupled
-       pairs the creep is small: settle 8.75 us, ready margin 10.4 us at
-       ss_cold, 1 mV carrier at 5 MHz (schematic stages); a longer
-       fast-settle made it worse (design notes)
+     - open as a margin: mechanism found (ACC0's coupled nodes 60-90 mV off
+       vcm1 when fs falls, relaxing through the bias resistors, about 8 us);
+       a longer fast-settle made it worse (design notes). At a 1 mV carrier
+       (a quarter of the rows' level) ready still rises after the output
+       settles, but at ff_hot and 7 MHz only 0.89 us after (settle 18.25 us;
+       4.14 us at 5 MHz; 8.14 us at ss_cold either way) (``make modes``,
+       sweeps/modes-results.md, extracted stages and detector)

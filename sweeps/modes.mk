@@ -50,4 +50,5 @@ modes: layout
 	  done; \
 	} > sweeps/$(MODES_RESULTS).tmp && mv sweeps/$(MODES_RESULTS).tmp sweeps/$(MODES_RESULTS)
 	@echo "=== sweeps/$(MODES_RESULTS) written"
-	@grep -F '| missed on the ' sweeps/$(MODES_RESULTS) || echo "no misses"
+	@test -s $(MODES_RESULTS) || { echo "$(MODES_RESULTS) was not written" >&2; exit 1; }
+	@grep -F '| missed on the ' $(MODES_RESULTS) || echo "no misses"

@@ -95,8 +95,10 @@ against their schematic (design notes). Runs outside CI, recorded:
 input at both offsets).
 
 CI time: that `.ci/run` took 42 min (2,530 s) on six of the machine's cores
-(`taskset -c 2-7`) while a second `.ci/run` of the same commit ran on the other
-two; signoff's spec check of signoff/drosq.toml was 2,264 s of it. The
+(`taskset -c 2-7`) while a second `.ci/run` of the same commit, in another
+fresh clone, ran on the other two (`taskset -c 0,1`) and took 90 min (5,413 s;
+exit 0, SIGNOFF OPEN on the same four pending rows); signoff's spec check of
+signoff/drosq.toml was 2,264 s and 5,142 s of them. The
 whole-macro symbols run took 27 to 33 minutes of one core a corner in that run
 (ngspice's CPU time, sampled every 30 s), the idd run 15 to 19. The plan's aims, 20 minutes a corner and 30 minutes of CI,
 are not met (doc/design_review.rst, D2).

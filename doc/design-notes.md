@@ -248,6 +248,13 @@ BENCH --corner CORNER` unless a note says otherwise.
   10.4 us with fs at 48 cycles; with fs at 128 cycles (8 us) settle moved to
   11.75 us and the margin to 7.4 us (`signoff sim sweeps/modes.toml modes
   --corner ss_cold --at amp=1m --at fc=5meg`, schematic stages). Kept: 48.
+  On the drawn stages (`make modes`, sweeps/modes-results.md) the 1 mV
+  carrier at ff_hot and 7 MHz settles at 18.25 us, 0.89 us before ready
+  (4.14 us at 5 MHz, 8.14 us at ss_cold): met, with little margin. Where the
+  chain is not compressed, its gain follows the operating points that ACC0
+  and the detector's new gate bias (vb, about 2 us) bring back, so a
+  small input settles last. Still open: remove the creep (a low-impedance
+  vcm for the fast-settle switches) or move ready later.
 - **The drawn stages doubled the whole-macro run's cost.** Magic extracts
   every finger and every array unit as a device of its own: NAUTA1's 67
   instances came out as 622 transistors, NAUTA2's as 370, so the macro's
