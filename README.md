@@ -92,7 +92,8 @@ symbols, outp_dc_v). The tone at the outputs is 23.6 to 27.8 mV peak
 against their schematic (design notes). Runs outside CI, recorded:
 `sweeps/crossings-results.md` (six crossings, every row met) and
 `sweeps/modes-results.md` (supply ramp, late and absent reference, small
-input at both offsets).
+input at both offsets: ready always after the output settled, never without
+a reference; at a 1 mV carrier at ff_hot and 7 MHz only 0.89 us after).
 
 CI time: that `.ci/run` took 42 min (2,530 s) on six of the machine's cores
 (`taskset -c 2-7`) while a second `.ci/run` of the same commit, in another
