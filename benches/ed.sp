@@ -1,6 +1,6 @@
 * DROSQ bench ed: detector (drosq_ed) and output followers (drosq_sf) on the real
 * drosq_bias. The second stage's output is stood in for by a source of 2 kOhm a
-* side (NAUTA2's output resistance) into ACC2's coupling (10 pF a side, 282 kOhm
+* side (NAUTA2's output resistance) into ACC2's coupling (15 pF a side, 282 kOhm
 * of res_high_po to vcm_ed), so the detector sees its real input network. Each
 * output drives 2 pF. The stimulus is a 7 MHz differential carrier of peak A,
 * 100% modulated at 250 kHz: vd = A (1 + cos wm t) cos wc t, built from three
@@ -44,8 +44,8 @@ Vn3 n3 n2 SIN(0 {am*acar/4} 6.75e6 0 0 270)
 Rsp p3 sp 2k
 Rsn n3 sn 2k
 * ACC2 stand-in: coupling and bias resistors as in drosq_acc
-XCCP sp ip sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCCN sn in sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCCP sp ip sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+XCCN sn in sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 XRBP ip vcm_ed vss sky130_fd_pr__res_high_po w=0.35 l=310
 XRBN in vcm_ed vss sky130_fd_pr__res_high_po w=0.35 l=310
 Xed vdd vss ip in edp edn vbn_ed drosq_ed

@@ -4,7 +4,7 @@
 * gives the inputs' level vcm. Both currents come from sources with 20 MOhm across
 * them (a real mirror's output resistance), not from ideal ones.
 * Input: NAUTA2's output stood in for by 2 kOhm a side into ACC2's coupling
-* (10 pF MIM a side, 310 um of res_high_po to vcm), as in the ed bench.
+* (15 pF MIM a side, 310 um of res_high_po to vcm), as in the ed bench.
 * Load: each of edp, edn drives the gate of its output follower, as in drosq_sf:
 * a pfet W=8 L=0.5 m=16 with drain at vss and bulk at its source, fed 5 uA. The
 * kit device gives the real gate load (Cgd to vss, Cgs and Cgb bootstrapped by
@@ -37,8 +37,8 @@ Vn3 n3 n2 SIN(0 {acar/4} 6.75e6 0 0 270)
 Rsp p3 sp 2k
 Rsn n3 sn 2k
 * --- ACC2 stand-in: coupling and bias resistors as in drosq_acc
-XCCP sp ip sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCCN sn in sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCCP sp ip sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+XCCN sn in sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 XRBP ip vcm vss sky130_fd_pr__res_high_po w=0.35 l=310
 XRBN in vcm vss sky130_fd_pr__res_high_po w=0.35 l=310
 * --- the detector

@@ -8,9 +8,9 @@
 * inputs through the coupling's resistors, as in the macro.
 * Input: the receiver's source, 2 kOhm + 1 pF a side, into ACC0's coupling (26 pF MIM a
 * side, 310 um of res_high_po to vcm), as in drosq_acc_in.
-* Load: ACC1 and NAUTA2. Each output drives ACC1's 10 pF coupling in series with
+* Load: ACC1 and NAUTA2. Each output drives ACC1's 15 pF coupling in series with
 * NAUTA2's input (0.55 pF a side at 6 MHz, Miller included; its 6.9 uS left out): about
-* 0.52 pF, to which the 10 fF wire between the blocks adds. Taken as one kit MIM of
+* 0.53 pF, to which the 10 fF wire between the blocks adds. Taken as one kit MIM of
 * 16.2 x 16.2 um a side (top plate on the output).
 * Code: top (sel6 high); sel12 tied high and sel12_b low, as in the macro; fs low (running).
 * Figures: nauta1_gain (V/V) and nauta1_gain_db, |outp - outn| / |inp - inn| at 6 MHz;

@@ -6,12 +6,13 @@
 * 63 rail-source units carries 1 uA; the current comes from a source with 20 MOhm
 * across it (a real mirror's output resistance). vcm is the stage's own replica output,
 * which biases its inputs through the coupling's resistors, as in the macro.
-* Input: NAUTA1's output stood in for by 2 kOhm a side into ACC1's coupling (10 pF MIM
+* Input: NAUTA1's output stood in for by 2 kOhm a side into ACC1's coupling (15 pF MIM
 * a side, 310 um of res_high_po to vcm), as in drosq_acc.
-* Load: ACC2 and the detector. Each output drives ACC2's 10 pF coupling in series with
-* the detector's input (about 0.2 pF a side, bootstrapped follower gates and the CM tap,
-* see drosq_acc): about 0.2 pF, to which the 10 fF wire between the blocks adds. Taken
-* as one kit MIM of 10.4 x 10.4 um a side (top plate on the output).
+* Load: ACC2 and the detector. Each output drives ACC2's 15 pF coupling in series with
+* the detector's input: 48 fF + 6.9 uS a side at 6 MHz (the schematic detector with its
+* AC-coupled gates, differential drive, tt), to which the 10 fF wire between the blocks
+* adds: about 60 fF, taken as one kit MIM of 5.4 x 5.4 um a side (top plate on the
+* output); the 6.9 uS is left out.
 * Code: top (sel12 high); sel6 tied high and sel6_b low, as in the macro; fs low (running).
 * Figures: nauta2_gain (V/V) and nauta2_gain_db, |outp - outn| / |inp - inn| at 6 MHz;
 * rail_v, vcm_v, the operating point (for information).
@@ -29,15 +30,15 @@ Vsp esp 0 dc 0 ac 0.5
 Vsn esn 0 dc 0 ac 0.5 180
 Rsp esp sp 2k
 Rsn esn sn 2k
-XCCP sp inp sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XCCN sn inn sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+XCCP sp inp sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
+XCCN sn inn sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 XRBP inp vcm vss sky130_fd_pr__res_high_po w=0.35 l=310
 XRBN inn vcm vss sky130_fd_pr__res_high_po w=0.35 l=310
 * --- the stage
 Xn2 vdd vss inp inn outp outn vbp vcm hi lo hi lo lo hi drosq_nauta2
 * --- load: ACC2 into the detector, as an equivalent MIM a side
-XLP outp vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-XLN outn vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XLP outp vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+XLN outn vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 .control
 set num_threads=1
 op

@@ -59,7 +59,9 @@ stands in ``signoff/pending``.
        signoff/drosq_ed_crossing.toml)
      - closed, extracted detector: 21.7-26.3 dB at the three corners and the
        six crossings, after the crossings found 11.5 dB at ss with low
-       passives and the detector's gates were AC-coupled (design notes)
+       passives and the detector's gates were AC-coupled (design notes); with
+       the benches' ACC2 stand-in corrected to 15 pF, 19.5 dB at ff_hot and
+       18.3 dB at the low-passive crossing
    * - R5
      - the cross-coupled pair latches in a mismatch sample; a latched sample
        reads a small loop gain and passes falsely

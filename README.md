@@ -77,13 +77,21 @@ The project's own rows:
 | row | figure (worst) | limit | met |
 |---|---|---|---|
 | stage_split (review D1) | 0.040 (ss_cold, sample 18) | <= 1 | yes |
-| ed_cm_rejection (R4) | 22.7 dB (ff_hot) | >= 12 dB | yes |
-| ed_cm_rejection_rclow (R4, crossings) | 21.7 dB (ss, 1.62 V, -20 C, low passives) | >= 12 dB | yes |
+| ed_cm_rejection (R4) | 19.5 dB (ff_hot)* | >= 12 dB | yes |
+| ed_cm_rejection_rclow (R4, crossings) | 18.3 dB (ss, 1.62 V, -20 C, low passives)* | >= 12 dB | yes |
 | out_dc_high, out_dc_low (R10) | 1.187 V (ss_cold), 0.910 V (ff_hot) | 0.4..1.2 V | yes |
 | sf_headroom (R10) | 0.43 V (ss_cold) | >= 0.15 V | yes |
 | por_slow_ramp (second review, case 1) | 1.18 V (ff_hot) to 1.36 V (ss_cold) | 1.0..1.55 V | yes |
 | bias_ok_hysteresis (case 2) | 0.089 uA (ss_cold) | >= 0.05 uA | yes |
 | ed_tone, nauta1_gain, nauta2_gain (each drawn block alone, Magic's extraction) | within their windows at three corners | - | yes |
+
+\* After that run, the benches' stand-ins of the AC couplings were corrected from
+10 to 15 pF (the cells' own value) and NAUTA2's block bench now loads it with the
+detector's present input (about 60 fF a side, not 0.2 pF). These two figures are
+from the re-runs (`signoff sim signoff/drosq.toml ed --corner tt,ss_cold,ff_hot`,
+`signoff run signoff/drosq_ed_crossing.toml`); the larger coupling passes more of
+the 250 kHz common mode (22.7 and 21.7 dB before). The block rows passed again:
+ed_tone 85.4-93.7 mV, nauta2_gain 10.04-10.75 V/V (extracted).
 
 With the signal on, the outputs' DC level at ss_cold is 1.185 V (bench
 symbols, outp_dc_v). The tone at the outputs is 23.6 to 27.8 mV peak

@@ -138,6 +138,13 @@ BENCH --corner CORNER` unless a note says otherwise.
   the detector's area went from 5,301 to 11,251 um2. Tried: 1 pF couplings
   (37.6 dB, tone -12%), 2 pF (tone -6.4% extracted). The crossing case stays
   as the row ed_cm_rejection_rclow (signoff/drosq_ed_crossing.toml).
+- **Bench stand-ins out of date.** The ed, ed_block and nauta2_block benches
+  still stood in for ACC2 (and ACC1) with 10 pF after the couplings grew to
+  15 pF, and nauta2_block loaded NAUTA2 with 0.2 pF, the detector's input
+  before its gates were AC-coupled; it is now 48 fF + 6.9 uS a side (ac at
+  6 MHz, schematic, tt). Fix: 15 pF stand-ins, a 60 fF load. The larger
+  coupling passes more of the 250 kHz common mode: ed_cm_rejection 19.5 dB at
+  ff_hot, 18.3 dB at the low-passive crossing (against 22.7 and 21.7).
 - **POR supply detector, first version** (a PMOS-limited lvt diode): in weak
   inversion the limiter never limited; the detector let go at 0.6 V and por_ok
   followed the supply. Fix: a new detector.
