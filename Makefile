@@ -31,7 +31,7 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout extract test pytest signoff demo seq-test crossings modes clean
+.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes clean
 all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
@@ -90,6 +90,15 @@ demo: all
 # The bench sets the timescale; the RTL inherits it (-Wno-timescale).
 seq-test: $(SEQ)/tb_drosq_seq.vvp
 	$(VVP) -N $<
+
+# The same bench as sign-off's command bench seq: its figures (failures,
+# unknown_outputs) are what is judged, so a bench that ran to its end and
+# printed both exits 0 even when it counted failures; one that stopped before
+# printing them (a compile error, a crash) exits non-zero.
+seq-figures: $(SEQ)/tb_drosq_seq.vvp
+	@$(VVP) -N $< > $(SEQ)/tb_drosq_seq.log 2>&1; rc=$$?; cat $(SEQ)/tb_drosq_seq.log; \
+	  grep -q '^failures = [0-9][0-9]*$$' $(SEQ)/tb_drosq_seq.log && \
+	  grep -q '^unknown_outputs = [0-9][0-9]*$$' $(SEQ)/tb_drosq_seq.log || { echo "seq bench stopped (exit $$rc) before printing its figures"; exit 1; }
 
 $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 	@mkdir -p $(SEQ)
