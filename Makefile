@@ -9,6 +9,8 @@
 #   make crossings  each block's shortest bench at the crossings of the ranges,
 #                   outside CI (sweeps/Makefile; results in sweeps/)
 #   make modes      the whole macro through mode changes, outside CI (sweeps/)
+#   make plots      the runs of the datasheet's plots, then doc/plots.py: doc/drosq_*.png
+#                   (not the layouts), outside CI (sweeps/plots.mk; results in sweeps/)
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -31,7 +33,7 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes clean
+.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes plots clean
 all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
@@ -106,7 +108,7 @@ $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 	  tests/seq/tb_drosq_seq.sv rtl/drosq_seq.sv $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 # Runs kept out of CI, with recorded results (sweeps/).
-crossings modes: all
+crossings modes plots: all
 	$(MAKE) -C sweeps $@
 
 clean:
