@@ -245,6 +245,30 @@ BENCH --corner CORNER` unless a note says otherwise.
   still above the plan's 20 minutes. The rest of the cost is the clock's
   breakpoints (about 420 points a microsecond after ready, 760 while the
   sequence runs) times some 900 transistors evaluated at every Newton step.
+- **Whole-macro run, a fourth attempt: breakpoints only while the clock acts.**
+  After ready the pin gate is closed, yet the bench's PULSE source kept
+  putting a breakpoint at every edge for the remaining 77 us. The clock is now
+  a PULSE of 416 periods (to 26.0 us, 25 us from enable), then the same 16 MHz
+  clock as a smooth wave (tanh of a sine, 1.0 ns 10-90% edges, in phase),
+  switched in at the middle of a low half-period; a project row
+  (clock_pulse_past_ready) holds ready to 24.9 us from enable, so the sequence
+  never runs on the smooth edges that miscounted in the first and third
+  attempts. Symbols at tt, same netlist (extracted stages and detector,
+  synthesised sequencer), `signoff sim signoff/drosq.toml symbols --corner tt`
+  on copies of the deck, CPU from ngspice's rusage:
+
+  | run | time points | CPU s | tone mV | phase err deg | rotation deg |
+  |---|---|---|---|---|---|
+  | all PULSE, 20 ns largest step (the bench before; points from the earlier profile, CPU from ps, wall 1,831 s) | 45,959 | about 1,780 | 26.10 | 0.171 | -10.69 |
+  | PULSE then smooth, 20 ns | 25,096 | 1,039 | 25.26 | 0.239 | -10.87 |
+  | PULSE then smooth, 14 ns | 24,987 | 1,034 | 25.55 | 0.166 | -10.80 |
+  | PULSE then smooth, 10 ns (kept) | 27,204 | 1,141 | 25.98 | 0.181 | -10.72 |
+
+  Without the breakpoints' short steps after ready the 20 ns largest step
+  (7 points a carrier period) read the tone 3.2% low; 10 ns brings it within
+  0.5% of the all-PULSE run. Kept: PULSE then smooth with a 10 ns step, 19.0
+  min of one core at tt (the plan's aim is 20; the other corners in the CI
+  run).
 - **Longer fast-settle does not help the creep after it** (D7). The creep's
   mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
   weak-inversion replica charges the 26 pF caps through the fs switches more
