@@ -11,6 +11,8 @@
 #   make modes      the whole macro through mode changes, outside CI (sweeps/)
 #   make plots      the runs of the datasheet's plots, then doc/plots.py: doc/drosq_*.png
 #                   (not the layouts), outside CI (sweeps/plots.mk; results in sweeps/)
+#   make ranges     each gain code's input range from the model, with the transistor
+#                   chain at its two ends, at tt, outside CI (sweeps/ranges.mk)
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -109,6 +111,11 @@ $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 
 # Runs kept out of CI, with recorded results (sweeps/).
 crossings modes plots: all
+	$(MAKE) -C sweeps $@
+
+# Each gain code's input range from the model, with its transistor check (sweeps/ranges.mk).
+.PHONY: ranges
+ranges: all
 	$(MAKE) -C sweeps $@
 
 clean:

@@ -313,3 +313,100 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **Order-dependent failures in the Icarus bench.** Cause: inputs changed in the
   same time step as a clock edge or a sample. Fix: inputs change at least 5 ns
   from any edge; sampling is 2 ns after each edge.
+
+## Model
+
+The model (model/drosq_model.py) carries the IF on a complex envelope: the source
+and ACC0 divider, each stage's and coupling's complex gain against its input
+amplitude at 7 MHz (AM-AM and AM-PM, with the next stage as load) shaped by its
+small-signal response over 2-12 MHz, the detector's static conversion against
+amplitude through its hold pole, the followers' transfer and pole, the
+input-referred noise density and the supply coupling. Its command bench `model`
+(model/bench.py, decks in model/decks.py) runs three decks of the chain at the
+corner that signoff sets (NAUTA1, NAUTA2 and the detector from their extracted
+layouts, bias, couplings and followers from their schematics): `smallsig` (AC,
+hold pole, followers, supply, .noise), `sweep` (a 7 MHz carrier growing from 0 to
+24 mV over 48 us, read cycle by cycle) and `tone` (the chain from power-down,
+started as the sequencer starts it, on the rows' stimulus for 96.5 us). Runs:
+`signoff sim signoff/drosq.toml model --corner tt` (and ss_cold, ff_hot), in
+build/hM/CORNER; all three corners ran.
+
+| corner | model_tone_mv (model) | tr_tone_mv (transistors) | tone_err_db | evm_pct (model) | CPU s: smallsig, sweep, tone decks; whole bench (/usr/bin/time) |
+|---|---|---|---|---|---|
+| tt | 26.82 | 27.79 | 0.31 | 5.49 | 2.8, 41.6, 92.3; 165 |
+| ss_cold | 28.45 | 29.43 | 0.30 | 5.63 | 3.4, 42.5, 85.7; 159 |
+| ff_hot | 23.48 | 24.17 | 0.25 | 5.80 | 1.9, 39.9, 95.7; 163 |
+
+The three corners ran at once on three cores, with other runs on the machine,
+so CPU seconds vary by about 10 % from run to run. The model reads 0.25-0.31 dB
+below the transistors at every corner. EVM: the
+worst of a carrier at +1 MHz, at -1 MHz and drifting from -1 to +1 MHz over a
+96-symbol burst, with -110 dBc/Hz LO phase noise and the input-referred noise
+(fixed seeds); a perfect square law gives 0.12 %, so the 5-6 % is the chain's
+compression and its gain slope across the drift (about 1 dB/MHz a stage).
+Not run: mismatch samples (the supply coupling, psrr_in_db 79-82 dB, is the
+nominal chain's, from the extracted layouts' asymmetry alone; the psrr row is
+judged on the mismatch run of its own bench); the whole macro.
+
+- **The chain's tone creeps for 60 us after start-up.** At tt the transistor
+  tone read 26.1 mV over 24.5-32.5 us (where the symbols run reads its
+  preamble) and 27.8 mV from about 57 us on; at ss_cold it rose to 29.4 mV by
+  16 us, fell to 27.7 mV at 33 us and came back to 29.4 mV by 80 us; ff_hot
+  settled by about 41 us (tone deck, 5 ns step). Cause: a state of the chain
+  with a time constant of about 15 us that sets the stages' gain under a large
+  signal (the carrier at the detector's input grows 5 % over that time at tt;
+  not traced further: the cross-coupled pairs' AC coupling, with its 10-20 kHz
+  corner, is the likely one). A model without memory matches the settled
+  chain, not the creep. Fix: the tone deck runs 96.5 us and reads its last two
+  periods; the bench fails if they differ from the two before by more than
+  0.2 dB (they differ by 0.003-0.007 dB), and prints the early reading as
+  tr_tone_early_mv. The same state makes the AM-AM depend on how fast the sweep
+  grows: at half the rate (96 us to 24 mV) the model read 0.23 dB lower (tt).
+  Kept: 48 us, the rate at which the model came nearest.
+- **Scratch runs of the decks read the chain 2 dB low.** A plain `ngspice -b` of
+  the decks that the bench wrote gave rails of 1.256 V and a tone of 21.5 mV at
+  tt; the same decks under signoff gave 1.283 V and 27.8 mV. Cause: signoff runs
+  ngspice with its own .spiceinit (SPICE_USERINIT_DIR, with ngbehavior=hsa among
+  other settings), which a bare run does not read. Fix: every figure above is
+  from signoff's runs; scratch runs set SPICE_USERINIT_DIR to a run folder's
+  spice/ directory.
+- **ss_cold failed at first** ("input 117 mV beyond the measured 116 mV"): the
+  EVM's -1 MHz case puts the carrier at 5 MHz, where each stage has about 2 dB
+  more gain than at 7 MHz, and NAUTA2's input passed the end of a 16 mV sweep.
+  Fix: the sweep goes to 24 mV (at the same rate, over 48 us); the model still
+  refuses any input beyond its tables.
+- **Source divider counted C_s twice.** The admittance read at the source pins
+  holds the 1 pF of the source; the divider's equation adds it again (0.926
+  against the 0.945 the AC run gave, in a scratch run at tt). Fix: the bench
+  subtracts j w C_s. It also prints the couplings' small-signal losses at 7 MHz
+  (acc0_db, source and ACC0: -0.99 to -1.01 dB; acc1_db -0.35 to -0.42 dB;
+  acc2_db -0.08 to -0.10 dB).
+- **Tone deck step.** At 10 ns (14 points a carrier period) the settled tone read
+  1.0 % lower than at 5 ns; 2.5 ns read 0.26 % above 5 ns (tt; 236 s against
+  95 s of analysis). Kept: 5 ns. The sweep at 40 points a cycle moved the
+  model's tone 0.06 % against 20 (72 s against 45 s).
+- **NAUTA2 is not a Rapp curve.** Its gain falls from the start: 8.1 V/V at the
+  sweep's smallest inputs (2.4 mV), 7.6 by 10 mV, 2.4 at 150 mV (tt), so the
+  fitted odd curve has p near 0.6,
+  0.16-0.22 dB rms off the points, and its 1 dB point reads 10.1 mV against the
+  measured 14.2 mV (tt). The model uses the measured tables; the fitted curve is
+  printed only (nauta1 fits to 0.09 dB rms, its 1 dB points within 0.5 mV).
+- **Two ngspice traps in the small-signal deck.** `setplot noise1` failed when
+  .noise came after the AC runs (the plots are numbered across analyses:
+  noise6, noise7): .noise runs first. A vector named `e` is ngspice's constant e,
+  and wrdata then refused to write ("singlescale not possible"): it is `emf`.
+- **Input range of each gain code** (`make -C sweeps ranges`, outside CI,
+  sweeps/ranges-results.md; tt only). The model's range is the span of carriers
+  at which the eight symbols of the rows decide within 10 degrees, noiseless and
+  at eight noise seeds, from each code's own runs (an exponential sweep from
+  20 uV to 0.4 V): 0.16 mV (code 11), 0.32 mV (10), 0.20 mV (01) and 0.40 mV (00)
+  at the low end, set by the input-referred noise alone (the detector's and
+  followers' own noise is not in the model); no upper end up to 100-126 mV,
+  where the model's tables stop (the tone keeps its phase through the chain's
+  limiting). The transistor chain on the eight symbols at both ends of each
+  range decided all eight (worst error 1.8 degrees; transients carry no noise,
+  so the low end's noise margin is the model's alone) and its tone agreed with
+  the model's within 0.07-0.96 dB (the larger differences at 100-126 mV at codes
+  01 and 00). The exponential sweep read the rows' tone at code 11 as 27.78 mV
+  against the transistors' 27.79 mV; the model bench keeps its linear sweep
+  (26.82 mV), chosen before this was seen.
