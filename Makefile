@@ -1,6 +1,9 @@
 # DROSQ build.
-#   make            synthesise the sequencer and write its SPICE netlist of kit cells;
-#                   draw the layouts (build/layout/*.gds, layout/Makefile)
+#   make            synthesise the sequencer, take it through the kit's stock
+#                   OpenROAD flow (flow/), write its routed netlist as SPICE of kit
+#                   cells; draw the layouts (build/layout/*.gds, layout/Makefile)
+#   make flow       the sequencer's OpenROAD flow alone (build/flow)
+#   make flow-figures  its slack at the slow and fast corners and its violations
 #   make test       the Python tests, the sequencer's Icarus bench, then signoff run
 #                   whole on every configuration in signoff/
 #   make demo       the whole macro at tt on the eight-symbol stimulus: each
@@ -25,6 +28,9 @@ IVERILOG ?= iverilog
 VVP      ?= vvp
 
 SEQ      := build/seq
+FLOW     := build/flow
+# Every kit cell as a Verilog blackbox: fill and well-tap cells have no Liberty.
+BLACKBOX := $(HD)/verilog/sky130_fd_sc_hd__blackbox.v
 # Low-power-flow isolation and special cells are not general logic; the flow's
 # platform keeps them out too.
 DONT_USE := -dont_use 'sky130_fd_sc_hd__lpflow_*' -dont_use 'sky130_fd_sc_hd__probe_*'
@@ -54,7 +60,7 @@ extract: layout
 	done
 
 # Flat gate netlist on the kit's cells: flops by dfflibmap, logic by abc.
-$(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
+$(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
 	@mkdir -p $(SEQ)
 	$(YOSYS) -l $(SEQ)/yosys.log -q -p "\
 	  read_liberty -lib $(LIB); \
@@ -67,10 +73,33 @@ $(SEQ)/drosq_seq.json $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  check -assert -noinit; \
 	  tee -o $(SEQ)/stat.txt stat -liberty $(LIB); \
-	  write_json $(SEQ)/drosq_seq.json; \
 	  write_verilog -noattr $(SEQ)/drosq_seq.v"
 
-$(SEQ)/drosq_seq.spice: $(SEQ)/drosq_seq.json tools/gl2spice.py
+# That netlist through the kit's stock OpenROAD flow (flow/run.sh: ORFS on
+# sky130hd, two cores, about 2.5 minutes): placed with its port buffers, clock
+# tree and repairs, routed, extracted; build/flow/drosq_seq_routed.v is the
+# routed netlist with every cell.
+flow: $(FLOW)/drosq_seq_routed.v
+$(FLOW)/drosq_seq_routed.v: $(SEQ)/drosq_seq.v flow/config.mk flow/drosq_seq.sdc flow/run.sh
+	flow/run.sh
+
+# Bench flow (signoff/drosq.toml): slack at the slow and fast corners, one
+# Liberty a session, with the flow's SPEF and the 5% derate; violations.
+flow-figures: $(FLOW)/drosq_seq_routed.v
+	flow/figures.sh
+
+# The routed netlist as SPICE of kit cells, by pin name (tools/gl2spice.py):
+# what every whole-macro deck simulates, the flow's buffers included. Cells
+# with no device (fill, well taps) are dropped with a comment.
+$(SEQ)/drosq_seq_routed.json: $(FLOW)/drosq_seq_routed.v
+	$(YOSYS) -l $(SEQ)/yosys_routed.log -q -p "\
+	  read_verilog -lib $(BLACKBOX); \
+	  read_verilog $<; \
+	  hierarchy -check -top drosq_seq; \
+	  check -assert; \
+	  write_json $@"
+
+$(SEQ)/drosq_seq.spice: $(SEQ)/drosq_seq_routed.json tools/gl2spice.py
 	$(PYTHON) tools/gl2spice.py $< --lib $(CELLS) --top drosq_seq \
 	  --ports "$(SEQ_PORTS)" -o $@
 

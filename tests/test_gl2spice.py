@@ -108,3 +108,68 @@ def test_garbled_library(tmp_path):
     lib.write_text(".subckt\n")
     with pytest.raises(gl2spice.NetlistError):
         gl2spice.read_spice_ports(lib)
+
+
+def test_library_counts_devices():
+    # Fill and well-tap cells hold no device; decap and antenna-diode cells do.
+    lib = gl2spice.read_spice_library(KIT)
+    assert lib["sky130_fd_sc_hd__fill_1"][1] == 0
+    assert lib["sky130_fd_sc_hd__tapvpwrvgnd_1"][1] == 0
+    assert lib["sky130_fd_sc_hd__decap_3"][1] == 2
+    assert lib["sky130_fd_sc_hd__diode_2"][1] == 1
+    assert lib["sky130_fd_sc_hd__nand2_1"][1] == 4
+
+
+def routed_case():
+    """gl_small with what a routed netlist adds: a fill cell, a well tap, and a
+    clock-tree load inverter whose output is left open."""
+    data = json.loads(CASE.read_text())
+    m = data["modules"]["small"]
+    m["cells"]["FILLER_0_1"] = {"hide_name": 0, "type": "sky130_fd_sc_hd__fill_1",
+                                "port_directions": {}, "connections": {}}
+    m["cells"]["TAP_0"] = {"hide_name": 0, "type": "sky130_fd_sc_hd__tapvpwrvgnd_1",
+                           "port_directions": {}, "connections": {}}
+    m["cells"]["clkload0"] = {"hide_name": 0, "type": "sky130_fd_sc_hd__clkinvlp_2",
+                              "port_directions": {"A": "input"}, "connections": {"A": [2]}}
+    data["modules"]["sky130_fd_sc_hd__clkinvlp_2"] = {
+        "attributes": {"blackbox": "00000000000000000000000000000001"},
+        "ports": {"Y": {"direction": "output", "bits": [2]},
+                  "A": {"direction": "input", "bits": [3]}}}
+    return data
+
+
+def test_routed_netlist_drops_empty_cells_and_keeps_open_outputs():
+    library = gl2spice.read_spice_library(KIT)
+    lib = {n: p for n, (p, _) in library.items()}
+    empty = {n for n, (_, c) in library.items() if c == 0}
+    text = gl2spice.convert(routed_case(), lib, empty_cells=empty)
+    inst = instances(text)
+    assert not any("fill" in i or "tap" in i for i in inst)
+    assert "1 fill_1, 1 tapvpwrvgnd_1." in text
+    # clkinvlp_2: A VGND VNB VPB VPWR Y; Y on a node of its own, named in a comment.
+    load = inst["Xclkload0_clkinvlp_2"]
+    assert load[:5] == ["clk", "vss", "vss", "vdd", "vdd"]
+    assert load[5] not in ("clk", "d", "q", "qb", "vdd", "vss")
+    assert f"node {load[5]}" in text
+    assert "* 3 cells." in text
+    # Without the list, they stay as instances (rails only) and nothing is dropped.
+    text = gl2spice.convert(routed_case(), lib)
+    assert "* 5 cells." in text and "Dropped" not in text
+
+
+def test_routed_netlist_refusals():
+    library = gl2spice.read_spice_library(KIT)
+    lib = {n: p for n, (p, _) in library.items()}
+    empty = {n for n, (_, c) in library.items() if c == 0}
+    # An open input is an error.
+    data = routed_case()
+    cell = data["modules"]["small"]["cells"]["clkload0"]
+    cell["connections"] = {"Y": [5]}
+    cell["port_directions"] = {"Y": "output"}
+    with pytest.raises(gl2spice.NetlistError):
+        gl2spice.convert(data, lib, empty_cells=empty)
+    # A cell with no device that carries a signal is an error, not dropped.
+    data = routed_case()
+    data["modules"]["small"]["cells"]["FILLER_0_1"]["connections"] = {"X": [4]}
+    with pytest.raises(gl2spice.NetlistError):
+        gl2spice.convert(data, lib, empty_cells=empty)

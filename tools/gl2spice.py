@@ -12,6 +12,13 @@ to ground). Anything that cannot be connected exactly is an error: an unknown
 cell, a pin missing on either side, an undefined bit, a net with no driver or
 two, a hierarchical (non-flat) netlist, two ports on one net.
 
+A routed netlist also holds physical cells. Those whose kit subcircuit holds no
+device (fill, well taps) are dropped, and a comment counts them; any that has a
+signal connection is an error. Every other cell stays, decap and antenna diode
+cells too, since their devices are on the die. An output pin that the netlist
+leaves open (a clock-tree load cell's) gets a node of its own, listed in a
+comment; an open input is an error.
+
 Usage:
     gl2spice.py NETLIST.json --lib KIT.spice -o OUT.spice
                 [--top NAME] [--ports "vdd vss a b y"] [--power vdd] [--ground vss]
@@ -32,6 +39,11 @@ class NetlistError(Exception):
 
 def read_spice_ports(path):
     """Map each .subckt name in a SPICE file to its list of ports, in order."""
+    return {name: ports for name, (ports, _) in read_spice_library(path).items()}
+
+
+def read_spice_library(path):
+    """Map each .subckt name in a SPICE file to (its ports in order, its device count)."""
     try:
         with open(path, encoding="utf-8", errors="replace") as f:
             raw = f.read().splitlines()
@@ -45,24 +57,33 @@ def read_spice_ports(path):
             lines[-1] += " " + s[1:]
         else:
             lines.append(s)
-    ports = {}
-    for lineno, s in enumerate(lines, 1):
-        if not s.lower().startswith(".subckt"):
-            continue
-        words = s.split()
-        if len(words) < 2 or words[0].lower() != ".subckt":
-            raise NetlistError(f"{path}: garbled .subckt line: {s!r}")
-        name, pins = words[1], []
-        for w in words[2:]:
-            if w.lower() in ("params:", "param:") or "=" in w:
-                break
-            pins.append(w)
-        if name in ports and ports[name] != pins:
-            raise NetlistError(f"{path}: .subckt {name} defined twice with other ports")
-        ports[name] = pins
-    if not ports:
+    cells = {}
+    current = None      # the .subckt being read
+    for s in lines:
+        low = s.lower()
+        if low.startswith(".subckt"):
+            words = s.split()
+            if len(words) < 2 or words[0].lower() != ".subckt":
+                raise NetlistError(f"{path}: garbled .subckt line: {s!r}")
+            name, pins = words[1], []
+            for w in words[2:]:
+                if w.lower() in ("params:", "param:") or "=" in w:
+                    break
+                pins.append(w)
+            if name in cells and cells[name][0] != pins:
+                raise NetlistError(f"{path}: .subckt {name} defined twice with other ports")
+            cells[name] = (pins, 0)
+            current = name
+        elif low.startswith(".ends"):
+            current = None
+        elif current is not None and s[:1].isalpha():
+            # A device line (M, X, R, C, D, ...): comments, dot cards and
+            # blank lines are not devices.
+            pins, count = cells[current]
+            cells[current] = (pins, count + 1)
+    if not cells:
         raise NetlistError(f"{path}: no .subckt found")
-    return ports
+    return cells
 
 
 def load_json(path):
@@ -103,8 +124,13 @@ def bit_names(port_or_net, bits):
     return [f"{base}_{i}" for i in range(len(bits))]
 
 
-def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss"):
-    """Return the text of a SPICE subcircuit for the top module of `data`."""
+def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss",
+            empty_cells=()):
+    """Return the text of a SPICE subcircuit for the top module of `data`.
+
+    empty_cells: cell types whose subcircuit holds no device; their instances
+    are dropped (they must have no signal connection) and counted in a comment.
+    """
     if not isinstance(data, dict) or not isinstance(data.get("modules"), dict):
         raise NetlistError("no 'modules' object: not a Yosys JSON netlist")
     modules = data["modules"]
@@ -174,6 +200,8 @@ def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss"):
 
     inst_lines = []
     inst_names = set()
+    dropped = {}        # cell type -> instances dropped
+    open_outputs = []   # (instance, pin, node) of outputs left open
     for index, (cname, cell) in enumerate(cells.items()):
         ctype = cell.get("type", "")
         if ctype in modules and not modules[ctype].get("attributes", {}).get("blackbox"):
@@ -184,18 +212,40 @@ def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss"):
         conns = cell.get("connections")
         if not isinstance(conns, dict):
             raise NetlistError(f"cell {cname}: garbled connections")
-        dirs = cell.get("port_directions", {})
+        if ctype in empty_cells:
+            if conns:
+                raise NetlistError(f"cell {cname} ({ctype}) holds no device but is connected "
+                                   f"to {sorted(conns)}")
+            dropped[ctype] = dropped.get(ctype, 0) + 1
+            continue
+        dirs = dict(cell.get("port_directions", {}))
+        # Directions of pins left open, from the cell's blackbox module.
+        for pin, p in modules.get(ctype, {}).get("ports", {}).items():
+            if isinstance(p, dict) and pin not in dirs:
+                dirs[pin] = p.get("direction")
         spice_pins = lib_ports[ctype]
         for pin in conns:
             if pin not in spice_pins:
                 raise NetlistError(f"cell {cname} ({ctype}): pin {pin} is not in the "
                                    f"library's port list {spice_pins}")
+        iname = "X" + (safe(cname) if not cell.get("hide_name", 0) else f"{index}")
+        iname = f"{iname}_{ctype.rsplit('__', 1)[-1]}"
+        while iname in inst_names:
+            iname += "_"
+        inst_names.add(iname)
         nodes = []
         for pin in spice_pins:
             if pin in POWER_PINS:
                 nodes.append(power)
             elif pin in GROUND_PINS:
                 nodes.append(ground)
+            elif pin not in conns and dirs.get(pin) == "output":
+                n = f"nc_{iname[1:]}_{safe(pin)}"
+                while n in used:
+                    n += "_"
+                used.add(n)
+                nodes.append(n)
+                open_outputs.append((cname, pin, n))
             elif pin in conns:
                 bits = conns[pin]
                 if not isinstance(bits, list) or len(bits) != 1:
@@ -210,11 +260,6 @@ def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss"):
                         loads.add(b)
             else:
                 raise NetlistError(f"cell {cname} ({ctype}): pin {pin} is not connected")
-        iname = "X" + (safe(cname) if not cell.get("hide_name", 0) else f"{index}")
-        iname = f"{iname}_{ctype.rsplit('__', 1)[-1]}"
-        while iname in inst_names:
-            iname += "_"
-        inst_names.add(iname)
         inst_lines.append(f"{iname} {' '.join(nodes)} {ctype}")
 
     for b in sorted(loads):
@@ -235,9 +280,16 @@ def convert(data, lib_ports, top=None, ports=None, power="vdd", ground="vss"):
                                f"and supplies {want}")
 
     out = [f"* {top}: gate netlist as kit cells, connected by pin name.",
-           "* Written by tools/gl2spice.py from the synthesised netlist; do not edit.",
-           f"* {len(inst_lines)} cells.",
-           f".subckt {top} {' '.join(order)}"]
+           "* Written by tools/gl2spice.py from the gate netlist; do not edit.",
+           f"* {len(inst_lines)} cells."]
+    if dropped:
+        # Short names, so that the comment names no cell that the netlist uses.
+        out.append("* Dropped, their kit subcircuits hold no device (fill, well taps): "
+                   + ", ".join(f"{n} {t.rsplit('__', 1)[-1]}" for t, n in sorted(dropped.items()))
+                   + ".")
+    for cname, pin, n in open_outputs:
+        out.append(f"* Output {cname}/{pin} is open in the netlist: node {n}.")
+    out.append(f".subckt {top} {' '.join(order)}")
     out += inst_lines
     out.append(f".ends {top}")
     return "\n".join(out) + "\n"
@@ -254,9 +306,11 @@ def main(argv=None):
     ap.add_argument("--ground", default="vss")
     args = ap.parse_args(argv)
     try:
-        text = convert(load_json(args.netlist), read_spice_ports(args.lib),
+        library = read_spice_library(args.lib)
+        text = convert(load_json(args.netlist), {n: p for n, (p, _) in library.items()},
                        top=args.top, ports=args.ports.split() if args.ports else None,
-                       power=args.power, ground=args.ground)
+                       power=args.power, ground=args.ground,
+                       empty_cells={n for n, (_, count) in library.items() if count == 0})
     except NetlistError as e:
         print(f"gl2spice: error: {e}", file=sys.stderr)
         return 1

@@ -410,3 +410,56 @@ judged on the mismatch run of its own bench); the whole macro.
   01 and 00). The exponential sweep read the rows' tone at code 11 as 27.78 mV
   against the transistors' 27.79 mV; the model bench keeps its linear sweep
   (26.82 mV), chosen before this was seen.
+
+## Sequencer flow
+
+The gate netlist of `make seq` goes through the kit's stock OpenROAD flow
+(flow/run.sh: OpenROAD-flow-scripts on sky130hd, flow/config.mk, SDC
+flow/drosq_seq.sdc), and every whole-macro deck now simulates the routed
+netlist, the flow's cells included, each from its own extracted layout (design
+review R9). Runs of this landing: `make seq` (synthesis, flow, routed SPICE;
+2 min 20 s wall, 2 min 57 s of CPU on two cores; the same DEF and netlist
+again from one core and from a fresh copy with an empty HOME);
+`signoff sim signoff/drosq.toml flow` (3.7 s: setup slack 6.19 ns slow,
+7.41 ns fast; hold 0.58 ns slow, 0.10 ns fast; 0 routing DRC, antenna and
+unrouted); idd at ff_hot (off_ua 0.032, 0.028 on the synthesised netlist
+before) and tt (active_ua 229.3, off_ua 0.0035); symbols at tt (0 wrong
+symbols, phase error 0.171 deg, settle 10.75 us, ready 8.39 us after). The
+flow added 16 cells to the 53 of synthesis: a buffer at each port but clk
+(clkdlybuf4s15_1, buf_2 on ready), three clkbuf_8 and a clkinvlp_2 load on the
+gated clock after the kit clock gate (none ahead of it: CTS skipped clk, which
+has one sink), and two buf_4 on the clear and a counter enable. Each of them
+switches only with the gated clock or with its own signal, so nothing added
+toggles while the clock is stopped. The platform's KLayout DRC deck on the
+flow's GDS (run once, one thread, outside the bench) found no violation.
+
+- **The bound on the asynchronous inputs failed by 23 ns** at first (en to
+  ready). Cause: set_max_delay to an output port subtracts that port's output
+  delay, and ready had half the period (31.25 ns) as its outside budget. Fix:
+  ready's budget is what it is, the node's synchroniser flop and wire (2 ns),
+  so the 10 ns bound leaves 8 ns on chip.
+- **check_setup flagged the asynchronous inputs** (no input delay) and the
+  synchroniser's first flop (an endpoint with no clocked path). Fix: an input
+  delay of 0 against clk gives the bound its reference; set_max_delay replaces
+  the setup check and set_false_path -hold removes the hold check, which an
+  asynchronous input does not have.
+- **The routed netlist could not be turned into SPICE.** Three causes: fill and
+  well-tap cells are not in the kit's Liberty, so Yosys could not read them as
+  blackboxes; the clock tree's load inverter (clkload0) leaves its output open,
+  and tools/gl2spice.py refused any open pin; and the flow's own 6_final.v
+  leaves out every physical-only cell, antenna diodes and decaps too, whose
+  devices are on the die. Fix: run.sh writes the routed netlist with every cell
+  (build/flow/drosq_seq_routed.v), Yosys reads it against the kit's blackbox
+  Verilog, and gl2spice drops the cells whose kit subcircuit holds no device
+  (139 fill, 16 taps), with a comment, keeps every other cell, and gives an open
+  output a node of its own (tests in tests/test_gl2spice.py). No decap is placed
+  (FILL_CELLS are the fill cells alone): the sequencer stops switching once
+  ready, so a decap would add only leakage.
+- **tests/test_config.py failed on the first routed netlist:** the comment that
+  counts the dropped cells named them in full (sky130_fd_sc_hd__fill_1), and the
+  test read them as cells used. Fix: the comment gives the short names.
+- **The whole-macro runs cost more:** the idd run took 1,049 s of ngspice
+  analysis at tt and 1,543 s at ff_hot (15 to 19 minutes a corner in the last
+  CI run, on the synthesised netlist); the symbols run took 33 min wall at tt.
+  Part of it is the 16 cells, part the machine's load from other runs at the
+  time; not separated.
