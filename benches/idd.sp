@@ -19,7 +19,16 @@ ven enr 0 pwl(0 0 10u 0 10.002u {vdd})
 ren enr en 1k
 rg1 vdd g1 1k
 rg0 vdd g0 1k
-vclk clkr 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n)
+* 16 MHz clock, running from t = 0, through 200 Ohm. While en is low (to
+* 10 us) and once the sequence is done (from 30.2 us) the pin gate is closed
+* and the clock reaches only its input: there it is a smooth wave without
+* breakpoints, vdd/2 (1 + tanh(22 sin(2 pi f t))) (10-90% edges of 1.0 ns);
+* from 10.01 to 30.23 us, while the sequencer counts, a PULSE of 324 periods
+* (1 ns edges, every edge a breakpoint), in phase with it. Each switch falls in
+* the middle of a low half-period, where both are at 0 V. Row
+* idd_clock_pulse_past_ready holds ready before the PULSE clock ends.
+vclkp clkp 0 pulse(0 {vdd} 10.01u 1n 1n 30.25n 62.5n 324)
+bclk clkr 0 v = v(clkp) + ((time < 9.994875e-6) || (time > 30.244875e-6) ? {vdd}/2*(1 + tanh(22*sin(2*pi*16e6*(time - 10.5e-9)))) : 0)
 rclk clkr clk 200
 
 vsp sp 0 0.9
@@ -34,8 +43,8 @@ cop outp 0 2p
 con outn 0 2p
 crdy ready 0 100f
 
-* KLU and a 20 ns largest step, as in the symbols bench; every clock edge is a
-* breakpoint of the PULSE source.
+* KLU and a 20 ns largest step; every edge of the PULSE clock is a breakpoint
+* (profile in the design notes).
 .option klu
 .save i(vsup) v(outp) v(outn) v(ready)
 .tran 10n 32u 0 20n
@@ -43,6 +52,8 @@ crdy ready 0 100f
 .meas tran off_a avg i(vsup) from=4u to=9u
 .meas tran active_a avg i(vsup) from=30.5u to=32u
 .meas tran ready_v find v(ready) at=32u
+.meas tran ready_t when v(ready)=0.9 rise=1
+.meas tran ready_at_us param='ready_t*1e6'
 .meas tran outp_dc_v avg v(outp) from=30.5u to=32u
 .meas tran outn_dc_v avg v(outn) from=30.5u to=32u
 .meas tran off_ua param='-off_a*1e6'

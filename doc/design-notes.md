@@ -268,7 +268,14 @@ BENCH --corner CORNER` unless a note says otherwise.
   (7 points a carrier period) read the tone 3.2% low; 10 ns brings it within
   0.5% of the all-PULSE run. Kept: PULSE then smooth with a 10 ns step, 19.0
   min of one core at tt (the plan's aim is 20; the other corners in the CI
-  run).
+  run). The idd bench got the same treatment (smooth while en is low and
+  after 30.2 us, PULSE while the sequencer counts; row
+  idd_clock_pulse_past_ready): 732 against 910 s at tt, 989 against 1,183 s at
+  ff_hot (synthesised sequencer); active_ua 229.29 against 229.29 uA, off_ua
+  0.025 against 0.028 uA at ff_hot (the gate's input sees the smooth edges
+  while en is low). With the routed sequencer (the flow's 16 more cells) the
+  all-PULSE idd run at ff_hot took 1,543 s and became the longest bench, so
+  this is kept too.
 - **Longer fast-settle does not help the creep after it** (D7). The creep's
   mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
   weak-inversion replica charges the 26 pF caps through the fs switches more
