@@ -125,11 +125,11 @@ seq-test: $(SEQ)/tb_drosq_seq.vvp
 	$(VVP) -N $<
 
 # The same bench as sign-off's command bench seq: its figures (failures,
-# unknown_outputs) are what is judged, so a bench that ran to its end and
-# printed both exits 0 even when it counted failures; one that stopped before
-# printing them (a compile error, a crash) exits non-zero.
+# unknown_outputs) are what is judged, so with +figures a bench that ran to its
+# end exits 0 even when it counted failures; one that stopped before printing
+# both figures (a compile error, a crash, a time-out) exits non-zero.
 seq-figures: $(SEQ)/tb_drosq_seq.vvp
-	@$(VVP) -N $< > $(SEQ)/tb_drosq_seq.log 2>&1; rc=$$?; cat $(SEQ)/tb_drosq_seq.log; \
+	@$(VVP) -N $< +figures > $(SEQ)/tb_drosq_seq.log 2>&1; rc=$$?; cat $(SEQ)/tb_drosq_seq.log; \
 	  grep -q '^failures = [0-9][0-9]*$$' $(SEQ)/tb_drosq_seq.log && \
 	  grep -q '^unknown_outputs = [0-9][0-9]*$$' $(SEQ)/tb_drosq_seq.log || { echo "seq bench stopped (exit $$rc) before printing its figures"; exit 1; }
 

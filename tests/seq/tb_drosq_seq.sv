@@ -8,8 +8,10 @@
 // for exactly N_FS cycles, ready exactly N_RDY cycles after pon, then a frozen
 // counter and a clock stopped at the pin gate (clk_on low from the first
 // falling edge after ready; high at once when the clear holds). Prints
-// failures = N and unknown_outputs = N; exits non-zero if
-// either is not zero.
+// failures = N and unknown_outputs = N; exits non-zero if either is not
+// zero, unless run with +figures (sign-off's command bench seq, which judges
+// the two figures themselves): then it finishes normally after printing them.
+// A bench that times out always exits non-zero.
 `timescale 1ns / 1ps
 
 module tb_drosq_seq;
@@ -203,7 +205,8 @@ module tb_drosq_seq;
         checking = 1'b0;
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0) $fatal(1, "sequencer bench failed");
+        if ((failures != 0 || unknown_outputs != 0) && !$test$plusargs("figures"))
+            $fatal(1, "sequencer bench failed");
         $finish;
     end
 
