@@ -4,7 +4,7 @@ DROSQ design review table
 Every finding of every review of DROSQ: the plan's review ("DROSQ design review
 of the plan", R1-R10), its second reading ("Cases from a second review of the
 plan", S1-S2), and the review of the first landing ("Review of the first
-landing", D1-D7). Each row gives the failing case, its severity, the fix (or the
+landing", D1-D7), and what the project's own runs found (P1-P2). Each row gives the failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its status with the run
 that gave the figure. Figures are from the schematic unless the row says
 extracted. Severity: S serious (a row fails or cannot be trusted), M moderate
@@ -111,8 +111,12 @@ stands in ``signoff/pending``.
        synthesised block; whole-macro decks use the routed netlist once the
        flow exists
      - row idd_off at ff_hot on the routed netlist
-     - open: the flow is not built; idd_off is judged on the synthesised
-       netlist
+     - closed: the sequencer goes through the kit's stock OpenROAD flow
+       (flow/run.sh); its routed netlist, with the 16 cells that the flow
+       added (port buffers, three clkbuf_8 and a clock load after the kit
+       clock gate, two buf_4), is what the whole-macro decks simulate, as
+       extracted kit cells; nothing was added ahead of the pin gate. idd_off
+       at ff_hot on it: see the datasheet (CI run)
    * - R10
      - a PMOS follower leaves about 0.2 V for its current source at ss_cold
      - M
@@ -170,7 +174,13 @@ stands in ``signoff/pending``.
        a loaded machine before the stages were drawn, 27-33 min a corner in
        the CI run of commit 3f6e4f5 with the drawn stages, against the plan's
        20; two attempts without the clock's breakpoints miscounted (design
-       notes); CI 42 min on six cores and 90 min on two (README); open
+       notes). A fourth attempt keeps the breakpoints only while the
+       sequence runs (the clock turns smooth once the pin gate is closed;
+       rows clock_pulse_past_ready, idd_clock_pulse_past_ready): about
+       26,000 time points, 19.0 min at tt on the synthesised sequencer; with
+       the routed sequencer (16 more cells) the CI run of commit a477a28
+       took 22.9, 23.0 and 31.3 min (tt, ss_cold, ff_hot) and `.ci/run` 37
+       min on 8 cores (README); open at ff_hot and for CI's 30 minutes
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic
@@ -191,7 +201,14 @@ stands in ``signoff/pending``.
      - the model carries compression; the datasheet gives each code's input
        range
      - datasheet table from the model, with transistor points per code
-     - open (comes with the model)
+     - closed: each code's range from the model (``make ranges``,
+       sweeps/ranges-results.md, tt): lowest carrier 0.16, 0.32, 0.20 and
+       0.40 mV for codes 11, 10, 01, 00 (set by the input-referred noise at
+       eight seeds, 10-degree margin), no upper end below 100-126 mV (where
+       the model's tables stop); the transistor chain decided all eight
+       symbols at both ends of every code (worst 1.85 deg), its tone within
+       0.96 dB of the model's. Transients carry no noise, so the low ends'
+       noise margin is the model's alone
    * - D5
      - the review table lacked severities and stood in another file and format
      - m
@@ -222,3 +239,33 @@ stands in ``signoff/pending``.
        settles, but at ff_hot and 7 MHz only 0.89 us after (settle 18.25 us;
        4.14 us at 5 MHz; 8.14 us at ss_cold either way) (``make modes``,
        sweeps/modes-results.md, extracted stages and detector)
+   * - P1
+     - (found by the project's gain sweep, make plots) the chain peaks near
+       600 kHz (48.6 dB at tt) and is 3 dB down at 2.5 MHz: the IF lies on
+       the capacitance-limited stages' roll-off, about 2 dB per MHz; at
+       7 MHz (the rows' +1 MHz offset) the top code gives 34.5 dB at ff_hot.
+       Low-frequency signals reach the detector with 10 dB more gain than
+       the IF
+     - M
+     - none yet: the gain row is at 6 MHz and is met; the symbols and the
+       model runs are at 7 MHz and decide every symbol with 0.2 deg of
+       error, and the model carries each stage's frequency shape (its EVM
+       with +-1 MHz drift is 5.5-5.8%). A flatter chain needs more rail
+       current or smaller stage output capacitance, and was not attempted
+     - ``make plots`` (sweeps/plots-results.md, doc/drosq_gain.png);
+       bench model (EVM with drift)
+     - open as a margin
+   * - P2
+     - (found by the model bench) after start-up the chain's tone creeps
+       for about 60 us: at tt 26.3 mV over 24.5-32.5 us, where the symbols
+       run reads its preamble, against 27.8 mV settled (-0.5 dB); a state
+       with a time constant of about 15 us sets the stages' gain under a
+       large signal. The settle row (1 dB) and ready are not moved by it
+     - m
+     - the model's transistor reading waits for it (96.5 us run, last two
+       periods, checked against the two before); the mechanism is not
+       traced (the cross-coupled pairs' AC coupling, 10-20 kHz corner, is
+       the likely one)
+     - bench model (tr_tone_early_mv against tr_tone_mv)
+     - open as a margin
+
