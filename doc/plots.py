@@ -15,11 +15,18 @@ and which blocks that run simulated from their extracted layouts:
                        `signoff sim signoff/drosq.toml symbols --corner tt`
     drosq_startup.png  outp - outn from enable, its one-period 250 kHz amplitude,
                        the settling time and ready's rise, from the same run
-    drosq_tone.png     tone amplitude against input carrier level, a model line
-                       and transistor points; only with --tone CSV (columns
-                       carrier_mv, model_tone_mv and optionally tr_tone_mv, code)
-                       and --tone-source, the footnote's words: which model and
-                       which run made it, and which blocks that run extracted
+    drosq_tone.png     the 250 kHz tone against the input carrier (log axes) at
+                       each gain code: a model line, solid over the code's input
+                       range and dashed outside it, the range's ends marked,
+                       and transistor points; only with --tone CSV, written by
+                       `make -C sweeps ranges` as sweeps/ranges-tone.csv
+                       (sweeps/ranges.py). Columns carrier_mv and model_tone_mv,
+                       optionally code, tr_tone_mv and range_end (lo, hi, or
+                       "lo hi"); a value may be empty where the model or the
+                       transistors give none. Comment lines (#) may stand before
+                       the header; those that start "# source:" are the
+                       footnote's words (which model and run made it, which
+                       blocks that run extracted), unless --tone-source gives them
 
 The script sits in doc/ beside the PNGs that it writes and the datasheet that
 shows them; the runs that it reads are made and recorded in sweeps/.
@@ -30,7 +37,7 @@ run. Every input that is asked for is read and checked before any PNG is
 written; a missing, garbled or incomplete input stops the script with exit 1.
 make -C sweeps plots (sweeps/plots.mk) runs the simulations and then this.
 
-    python3 doc/plots.py [--gain RUN] [--symbols RUN] [--tone CSV --tone-source TEXT]
+    python3 doc/plots.py [--gain RUN] [--symbols RUN] [--tone CSV [--tone-source TEXT]]
                          [--gain-commit HASH] [--symbols-commit HASH] [--out DIR]
 """
 
@@ -40,6 +47,7 @@ import io
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -47,11 +55,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-import matplotlib  # noqa: E402
+try:        # only the drawing needs them: the readers are tested without (CI has no matplotlib)
+    import matplotlib
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from PIL import Image  # noqa: E402  (matplotlib's own dependency)
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from PIL import Image  # matplotlib's own dependency
+except ImportError:
+    plt = Image = None
 
 from model import phase  # noqa: E402
 
@@ -171,40 +182,78 @@ def read_symbols(run):
             "stimulus": stimulus}
 
 
+TONE_ENDS = ("", "lo", "hi", "lo hi")
+
+
+def optional_level(text):
+    """A level in mV, NaN for an empty cell; ValueError when garbled, not positive or not finite."""
+    text = (text or "").strip()
+    if not text:
+        return math.nan
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(text)
+    return value
+
+
 def read_tone(path):
-    """Rows of the tone CSV, grouped by code: {code: (carrier, model, transistor)} in mV,
-    transistor NaN where the CSV has none."""
+    """The tone CSV: ({code: (carrier, model, transistor, end)}, footnote lines). Per code,
+    arrays ascending in carrier, in mV (NaN for an empty cell), and each row's range_end
+    (lo, hi, "lo hi" or ""); a row may have neither tone (a carrier that the model
+    refused). The footnote lines are the "# source:" comments before the
+    header. Missing or garbled input raises InputError."""
     if not path.is_file():
         raise InputError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        fields = reader.fieldnames or []
+    lines = path.read_text().splitlines()
+    skip = 0
+    while skip < len(lines) and lines[skip].lstrip().startswith("#"):
+        skip += 1
+    sources = [line.split(":", 1)[1].strip() for line in lines[:skip]
+               if line.lstrip("# ").lower().startswith("source:")]
+    reader = csv.DictReader(io.StringIO("\n".join(lines[skip:])))
+    fields = reader.fieldnames or []
+    try:
         rows = list(reader)
+    except csv.Error as error:
+        raise InputError(f"{path}: {error}") from None
     for need in ("carrier_mv", "model_tone_mv"):
         if need not in fields:
             raise InputError(f"{path}: no column {need} (columns: {fields})")
     if not rows:
         raise InputError(f"{path}: no rows")
     groups = {}
-    for n, row in enumerate(rows, start=2):
+    for n, row in enumerate(rows, start=skip + 2):
+        if None in row or any(v is None for v in row.values()):
+            raise InputError(f"{path}, line {n}: not as many values as columns")
         try:
             carrier = float(row["carrier_mv"])
-            model = float(row["model_tone_mv"])
-            tr = row.get("tr_tone_mv") or ""
-            tr = float(tr) if tr.strip() else math.nan
-        except (TypeError, ValueError):
-            raise InputError(f"{path}, line {n}: a value is not a number") from None
-        if not (carrier > 0 and model > 0 and (math.isnan(tr) or tr > 0)):
-            raise InputError(f"{path}, line {n}: levels must be positive (log axes)")
+            if not (math.isfinite(carrier) and carrier > 0):
+                raise ValueError(row["carrier_mv"])
+            model = optional_level(row["model_tone_mv"])
+            tr = optional_level(row.get("tr_tone_mv"))
+        except ValueError:
+            raise InputError(f"{path}, line {n}: a level is not a positive number (log axes)") from None
+        end = " ".join((row.get("range_end") or "").split())
+        if end not in TONE_ENDS:
+            raise InputError(f"{path}, line {n}: range_end {end!r}, not one of lo, hi, 'lo hi'")
+        if end and math.isnan(model):
+            raise InputError(f"{path}, line {n}: a range end without a model tone")
         code = (row.get("code") or "").strip() or "-"
-        groups.setdefault(code, []).append((carrier, model, tr))
+        groups.setdefault(code, []).append((carrier, model, tr, end))
     out = {}
     for code, points in groups.items():
-        points.sort()
-        if len(points) < 2:
-            raise InputError(f"{path}: code {code} has fewer than two rows")
-        out[code] = tuple(np.array(c) for c in zip(*points))
-    return out
+        points.sort(key=lambda point: point[0])
+        carrier, model, tr, end = (np.array(c) for c in zip(*points))
+        if np.any(np.diff(carrier) <= 0):
+            raise InputError(f"{path}: code {code} has a carrier twice")
+        if np.count_nonzero(~np.isnan(model)) < 2:
+            raise InputError(f"{path}: code {code} has fewer than two model tones")
+        lo = [k for k, e in enumerate(end) if "lo" in e.split()]
+        hi = [k for k, e in enumerate(end) if "hi" in e.split()]
+        if len(lo) > 1 or len(hi) > 1 or len(lo) != len(hi):
+            raise InputError(f"{path}: code {code} has not one lo and one hi range end")
+        out[code] = (carrier, model, tr, end)
+    return out, sources
 
 
 # --- Plots ------------------------------------------------------------------------------
@@ -363,23 +412,47 @@ def plot_startup(sym, source, path):
     return save(fig, path)
 
 
+CODE_NAME = {"11": "11 (top)"}
+
+
 def plot_tone(groups, source, path):
     fig = new_figure()
-    ax = fig.add_axes([0.11, 0.21, 0.62, 0.68])
-    for i, (code, (carrier, model, tr)) in enumerate(sorted(groups.items(), reverse=True)):
+    ax = fig.add_axes([0.10, 0.28, 0.59, 0.62])
+    for i, (code, (carrier, model, tr, end)) in enumerate(sorted(groups.items(), reverse=True)):
         colour = f"C{i}"
-        name = "" if code == "-" else f"code {code}, "
-        ax.loglog(carrier, model, color=colour, lw=1.3, label=f"{name}model")
-        have = ~np.isnan(tr)
-        if have.any():
-            ax.loglog(carrier[have], tr[have], "o", color=colour, ms=4, label=f"{name}transistors")
-    ax.axvline(ROWS_CARRIER_MV, color="0.5", lw=0.8, ls="--")
+        have = ~np.isnan(model)
+        ends = [k for k, e in enumerate(end) if e]
+        label = "" if code == "-" else f"code {CODE_NAME.get(code, code)}"
+        if ends:
+            lo, hi = carrier[ends[0]], carrier[ends[-1]]
+            inside = have & (carrier >= lo) & (carrier <= hi)
+            ax.loglog(carrier[have], model[have], color=colour, lw=0.8, ls="--")
+            ax.loglog(carrier[inside], model[inside], color=colour, lw=1.6,
+                      label=f"{label}: {lo:.3g} to {hi:.3g} mV".lstrip(": "))
+            mark = np.array([k for k in ends if have[k]], dtype=int)
+            ax.loglog(carrier[mark], model[mark], "|", color=colour, ms=14, mew=1.6)
+        else:
+            ax.loglog(carrier[have], model[have], color=colour, lw=1.4, label=label or None)
+        point = ~np.isnan(tr)
+        if point.any():
+            ax.loglog(carrier[point], tr[point], "o", mfc="none", mec=colour, ms=6, mew=1.3)
+    ax.axvline(ROWS_CARRIER_MV, color="0.5", lw=0.8, ls=":")
     ax.text(ROWS_CARRIER_MV, ax.get_ylim()[0], " rows' 4 mV", fontsize=7, va="bottom", color="0.4")
-    ax.set_xlabel("input carrier, peak differential (mV)")
-    ax.set_ylabel("250 kHz output tone, peak (mV)")
-    ax.grid(True, which="both", lw=0.3, color="0.85")
-    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0), frameon=False)
-    ax.set_title("DROSQ tone amplitude against carrier level", fontsize=9)
+    ax.set_xlabel("input carrier, differential peak EMF (mV)", fontsize=8)
+    ax.set_ylabel("250 kHz output tone, differential peak (mV)", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.grid(True, which="major", lw=0.3, color="0.8")
+    ax.grid(True, which="minor", lw=0.2, color="0.92")
+    styles = [plt.Line2D([], [], color="k", lw=1.6, label="model, in the range"),
+              plt.Line2D([], [], color="k", lw=0.8, ls="--", label="model, outside it"),
+              plt.Line2D([], [], color="k", ls="none", marker="|", ms=12, mew=1.6, label="range end"),
+              plt.Line2D([], [], color="k", ls="none", marker="o", mfc="none", ms=6, mew=1.3,
+                         label="transistors")]
+    handles, labels = ax.get_legend_handles_labels()
+    ax.legend(handles + styles, labels + [h.get_label() for h in styles], fontsize=7, loc="upper left",
+              bbox_to_anchor=(1.02, 1.0), frameon=False, title="gain code: input range", title_fontsize=7)
+    at = f" at {source[0]}" if source[0] else ""
+    ax.set_title(f"DROSQ 250 kHz output tone against the input carrier{at}, each gain code", fontsize=9)
     footnote(fig, source[1])
     return save(fig, path)
 
@@ -392,17 +465,19 @@ def main(argv=None):
     parser.add_argument("--gain-corners", default=",".join(GAIN_CORNERS),
                         help="corners that the gain run must hold; tt first")
     parser.add_argument("--symbols", type=Path, help="run folder of signoff/drosq.toml symbols at tt")
-    parser.add_argument("--tone", type=Path, help="CSV: carrier_mv, model_tone_mv[, tr_tone_mv, code]")
-    parser.add_argument("--tone-source", help="what made the tone CSV (footnote); needed with --tone")
+    parser.add_argument("--tone", type=Path, help="CSV: carrier_mv, model_tone_mv[, code, tr_tone_mv, "
+                        "range_end] (sweeps/ranges-tone.csv)")
+    parser.add_argument("--tone-source", help="what made the tone CSV (footnote); needed with --tone "
+                        "unless the CSV has '# source:' lines")
     parser.add_argument("--gain-commit", help="the commit that the gain run simulated (footnote)")
     parser.add_argument("--symbols-commit", help="the commit that the symbols run simulated (footnote)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs")
     args = parser.parse_args(argv)
     if not (args.gain or args.symbols or args.tone):
         parser.error("nothing to plot: give --gain, --symbols or --tone")
-    if args.tone and not args.tone_source:
-        parser.error("--tone needs --tone-source")
-
+    if plt is None:
+        print("plots: matplotlib is missing (python3 -m pip install matplotlib)", file=sys.stderr)
+        return 1
     try:
         jobs = []
         if args.gain:
@@ -420,9 +495,14 @@ def main(argv=None):
             jobs.append((plot_phases, sym, source, "drosq_phases.png"))
             jobs.append((plot_startup, sym, source, "drosq_startup.png"))
         if args.tone:
-            groups = read_tone(args.tone)
-            source = ("", f"Generated by doc/plots.py from {args.tone}:\n{args.tone_source}")
-            jobs.append((plot_tone, groups, source, "drosq_tone.png"))
+            groups, sources = read_tone(args.tone)
+            words = [args.tone_source] if args.tone_source else sources
+            if not words:
+                raise InputError(f"{args.tone}: no '# source:' line, and no --tone-source")
+            lines = [f"Generated by doc/plots.py from {args.tone}."] + words
+            text = "\n".join(textwrap.fill(w, 150) for w in lines)
+            corner = re.search(r"--corner (\w+)[\"' ]", " ".join(words) + " ")
+            jobs.append((plot_tone, groups, (corner.group(1) if corner else "", text), "drosq_tone.png"))
         if not args.out.is_dir():
             raise InputError(f"{args.out}: no such folder")
         for draw, data, source, name in jobs:

@@ -10,11 +10,16 @@
 #   sweeps/plots-results.md (the runs, the figures that they printed, their times).
 #   make -C sweeps plots-gain | plots-symbols   one run alone
 #   make -C sweeps plots-draw    the PNGs and the results file from the runs in PLOTS_RUNS
+#   make -C sweeps plots-tone    doc/drosq_tone.png alone, from PLOTS_TONE (no run, no results file)
 # PLOTS_RUNS sets the run folder, PLOTS_DOC the PNGs' folder and PLOTS_RESULTS the results
 # file (relative to the project's root).
-# PLOTS_TONE=CSV PLOTS_TONE_SOURCE='words naming the run, and which blocks were extracted'
-# also draws doc/drosq_tone.png (tone against carrier level: columns carrier_mv,
-# model_tone_mv, optionally tr_tone_mv and code); nothing in the project writes that CSV yet.
+# The tone plot, doc/drosq_tone.png (each gain code's 250 kHz tone against the carrier: the
+# model's line over the code's input range, the transistor chain's points at its ends), is
+# drawn from PLOTS_TONE, by default sweeps/ranges-tone.csv, which make -C sweeps ranges
+# writes (sweeps/ranges.mk; its record is sweeps/ranges-results.md); plots and plots-draw
+# draw it when that file exists. Its footnote is the CSV's "# source:" lines (the run, the
+# model, which blocks were extracted) unless PLOTS_TONE_SOURCE='words' is given. A
+# PLOTS_TONE that is asked for and missing or garbled stops make.
 #
 # A signoff error, a run that printed no number for a figure that the plots use, a
 # missing waveform, or a change to a file that a run read since it started stops make; the
@@ -26,7 +31,7 @@ PLOTS_RESULTS ?= sweeps/plots-results.md
 PLOTS_DOC     ?= doc
 PLOTS_RUNS    ?= build/plots
 PLOTS_CORNERS := tt,ss_cold,ff_hot
-PLOTS_TONE    ?=
+PLOTS_TONE    ?= $(if $(wildcard $(ROOT)/sweeps/ranges-tone.csv),sweeps/ranges-tone.csv)
 PLOTS_TONE_SOURCE ?=
 PYTHON        ?= python3
 comma         := ,
@@ -70,7 +75,7 @@ plots_check = for x in rc log start md5; do test -s $(PLOTS_RUNS)/$(1).$$x \
     for f in $(4); do echo "$$line" | grep -q -E "[:,] $$f=$(PLOTS_NUMBER)(,|$$)" \
       || { echo "plots: $(1): no number for $$f at $$c" >&2; exit 1; }; done; done
 
-.PHONY: plots plots-inputs plots-gain plots-symbols plots-runs plots-draw
+.PHONY: plots plots-inputs plots-gain plots-symbols plots-runs plots-draw plots-tone
 
 plots: plots-runs plots-draw
 
@@ -99,6 +104,9 @@ plots-runs: plots-inputs
 	  $(call plots_check,gain,gain_sweep,$(subst $(comma), ,$(PLOTS_CORNERS)),$(PLOTS_GAIN_FIGS),0); \
 	  $(call plots_check,symbols,symbols,tt,$(PLOTS_SYM_FIGS),1)
 
+# The tone plot's arguments of doc/plots.py.
+PLOTS_TONE_ARGS = $(if $(PLOTS_TONE),--tone $(PLOTS_TONE) $(if $(PLOTS_TONE_SOURCE),--tone-source "$(PLOTS_TONE_SOURCE)"))
+
 # The plots and the results file, from the runs in PLOTS_RUNS.
 plots-draw:
 	@cd $(ROOT) || exit 1; \
@@ -111,7 +119,7 @@ plots-draw:
 	  $(PYTHON) doc/plots.py --gain $(PLOTS_RUNS)/gain --gain-corners $(PLOTS_CORNERS) \
 	    --symbols $(PLOTS_RUNS)/symbols --symbols-commit "$$(sed -n 's/.*on commit \([^;]*\);.*/\1/p' $(PLOTS_RUNS)/symbols.start)" \
 	    --gain-commit "$$(sed -n 's/.*on commit \([^;]*\);.*/\1/p' $(PLOTS_RUNS)/gain.start)" \
-	    $(if $(PLOTS_TONE),--tone $(PLOTS_TONE) --tone-source "$(PLOTS_TONE_SOURCE)") --out $(PLOTS_DOC) \
+	    $(PLOTS_TONE_ARGS) --out $(PLOTS_DOC) \
 	    > $(PLOTS_RUNS)/plots.txt || { echo "plots: doc/plots.py failed; no results file written" >&2; exit 1; }; \
 	  cat $(PLOTS_RUNS)/plots.txt; \
 	  { set -e; \
@@ -155,5 +163,22 @@ plots-draw:
 	  grep -E '^symbols ' $(PLOTS_RUNS)/symbols.log | sed 's/^/    /'; \
 	  echo; \
 	  cat $$t; \
+	  if [ -n "$(PLOTS_TONE)" ]; then \
+	    echo; \
+	    echo "## Tone against carrier (doc/drosq_tone.png)"; \
+	    echo; \
+	    echo "Drawn from $(PLOTS_TONE) (no run of its own here; sweeps/ranges-results.md records"; \
+	    echo "the range run that wrote it). Its comment lines:"; \
+	    echo; \
+	    sed -n '/^#/!q; s/^# */    /p' $(PLOTS_TONE); \
+	  fi; \
 	} > $(PLOTS_RESULTS).tmp && mv $(PLOTS_RESULTS).tmp $(PLOTS_RESULTS)
 	@echo "=== $(PLOTS_RESULTS) written"
+
+# The tone plot alone, from PLOTS_TONE (make -C sweeps ranges writes sweeps/ranges-tone.csv):
+# no simulation, and the results file is left as it is.
+plots-tone:
+	@cd $(ROOT) && test -n "$(PLOTS_TONE)" \
+	  || { echo "plots: no sweeps/ranges-tone.csv: run make -C sweeps ranges first, or give PLOTS_TONE=CSV" >&2; exit 1; }
+	@cd $(ROOT) && $(PYTHON) doc/plots.py $(PLOTS_TONE_ARGS) --out $(PLOTS_DOC) \
+	  || { echo "plots: doc/plots.py failed on $(PLOTS_TONE); $(PLOTS_DOC)/drosq_tone.png left as it was" >&2; exit 1; }

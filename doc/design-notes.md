@@ -417,6 +417,18 @@ judged on the mismatch run of its own bench); the whole macro.
   01 and 00). The exponential sweep read the rows' tone at code 11 as 27.78 mV
   against the transistors' 27.79 mV; the model bench keeps its linear sweep
   (26.82 mV), chosen before this was seen.
+- **Tone against carrier** (doc/drosq_tone.png, from sweeps/ranges-tone.csv,
+  which the same `make -C sweeps ranges` writes: 704 s wall, one core, commit
+  f5d817e, figures unchanged from the run above). Lines: the model's steady
+  tone (steady_tone) at each carrier of the grid; points: the transistors'
+  tone on the eight symbols at each range's ends. The steady tone and the
+  model's own eight-symbol tone differ by 0.25 dB at most (code 11 at 100 mV),
+  so the points lie 0.04 to 1.04 dB under the lines (the row
+  ranges_tone_agreement's 0.07-0.96 dB, against the eight-symbol tone). Below
+  20 uV, outside every range, each line kinks: that is under the sweep's start,
+  where the detector's table, read over the sweep's first cycles, is not yet
+  rising (below 0.24 to 1.9 mV at the detector input, by code; 0.08 to 3 uV,
+  up and down). The plot draws it dashed with the rest outside the range.
 
 ## Sequencer flow
 
