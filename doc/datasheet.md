@@ -1,0 +1,244 @@
+# DROSQ datasheet
+
+DROSQ is a hard macro on SKY130 (sky130A, 1.8 V): the IF back end of a 2.4 GHz
+sensor-node receiver. It amplifies a 6 MHz differential IF in two
+pseudo-differential Nauta transconductor stages and squares it in a
+subthreshold active common-drain detector, so that double-sideband 8-PSK sent
+with its carrier leaves as a 250 kHz tone whose phase is the symbol. Carrier
+phase, frequency offset and LO phase noise, common to the carrier and both
+sidebands, cancel in the squaring. A sequencer (SystemVerilog, through the
+kit's stock OpenROAD flow) releases the bias, holds the AC couplings in
+fast-settle for 3 us, and raises ready once the output has settled; then it
+stops the clock at the pin.
+
+## Where each figure comes from
+
+Every figure names its source:
+
+- **extracted**: a transistor run in which NAUTA1, NAUTA2 and the detector are
+  simulated from their drawn layouts (Magic's extraction with wiring
+  capacitance, parallel fingers merged), the bias, the three AC couplings, the
+  output followers and the top from their schematics with estimated wire
+  loads, and the sequencer's kit cells (routed netlist) from the kit's own
+  layouts extracted with capacitance. signoff prints "met on the schematic"
+  for such a run, because some blocks in it are schematics.
+- **extracted (block)**: one drawn block alone, Magic's netlist as it is.
+- **schematic**: a run with no drawn block in it.
+- **model**: the Python model (model/drosq_model.py), its parameters fitted
+  from block runs at the same corner in the same bench.
+- **RTL**, **routed**: the sequencer's Icarus bench on the RTL; its OpenROAD
+  flow's routed layout.
+
+Unless a row says otherwise, figures are from the CI run named in
+[Electrical characteristics](#electrical-characteristics), worst over the three
+corners (tt: 1.8 V, 27 C; ss_cold: ss, 1.62 V, -20 C, passives high; ff_hot:
+ff, 1.98 V, 85 C, passives low) and, where a row has samples, over 20
+fixed-seed mismatch samples at each.
+
+## Pins
+
+`.subckt drosq vdd vss inp inn en g1 g0 clk ibias outp outn ready`
+(spice/drosq.spice)
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62-1.98 V | shared with the node's logic |
+| inp, inn | in | DC-blocked inside (ACC0, 26 pF a side) | differential IF from 2 kOhm + 1 pF a side; 4 mV peak carrier at the rows |
+| en | in | CMOS | high: run; low: leakage only, ready low, outputs pulled to vss |
+| g1, g0 | in | CMOS, static | gain code; 11 top, each lower code 6 dB less (g0 low: NAUTA1 -6 dB; g1 low: NAUTA2 -12 dB); change only while en is low |
+| ibias | in | about 0.3-0.8 V | 1 uA sunk from an outside source (not counted in supply current); bias_ok needs more than about 0.43 uA (0.24-0.68 over corners) and drops below about 0.28 uA |
+| clk | in | CMOS, 16 MHz | sequencer clock; gated at the pin by a kit and3 (clk, en, clk_on): no edge passes while en is low or after ready |
+| outp, outn | out | DC 0.9-1.19 V | differential 250 kHz tone into 2 pF a side |
+| ready | out | CMOS | high once the output has settled (19.1 us from en); low at once when en or the reference falls |
+
+## Electrical characteristics
+
+Run: `.ci/run` in a fresh clone of commit 2777cfb with CI=true and an empty
+HOME (`signoff run` of each configuration in signoff/, all five ending SIGNOFF
+PASS; signoff/drosq.toml: 28 of 28 rows, 3 of 3 planted faults caught). The
+run of commit a477a28 before it gave the same figures. Source: extracted (see
+above) unless the row says otherwise. "Margin" is the distance from the worst
+figure to the limit.
+
+Rows of the specification (locked):
+
+| row | limit | worst figure | margin | where | all corners | source |
+|---|---|---|---|---|---|---|
+| function_tt: wrong symbols at tt | 0 | 0 | - | tt | - | extracted |
+| function: wrong symbols | 0 | 0 | - | every corner | 0, 0, 0 | extracted |
+| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.182 deg | 9.8 deg | ss_cold | tt 0.181, ff_hot 0.049 | extracted |
+| settle: enable to the tone within 1 dB | <= 20 us | 11.0 us | 9.0 us | ss_cold, ff_hot | tt 10.75 | extracted |
+| ready_after_settle: ready's rise after settling | >= 0 us | 8.14 us | 8.14 us | ff_hot | tt 8.39, ss_cold 8.14 | extracted |
+| gain at 6 MHz, top code | >= 36 dB | 36.33 dB | 0.33 dB | ff_hot | tt 37.94, ss_cold 39.03 | extracted |
+| gain_steps (three steps, three corners) | 5-7 dB | 6.28 dB | 0.72 dB | ss_cold | 5.89 to 6.28 | extracted |
+| noise, input-referred at 6 MHz, source included (.noise) | <= 15 nV/rtHz | 13.53 | 1.47 | ff_hot | tt 11.96, ss_cold 10.77 | extracted |
+| psrr, 10 mV ripple at 6 MHz, 20 mismatch samples a corner | >= 30 dB | 59.5 dB | 29.5 dB | ss_cold, sample 16 | 59.5 to 72.1 | extracted |
+| psrr_stretch | >= 40 dB (stretch) | 59.5 dB | 19.5 dB | ss_cold, sample 16 | | extracted |
+| cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -1.30 dB | 1.30 dB | ss_cold, sample 20 | -2.05 to -1.30 | extracted |
+| stability: cross-coupled loop gain, 20 samples a corner | <= 0.95 | 0.926 | 0.024 | ss_cold, sample 6 | 0.823 to 0.926 | extracted |
+| idd_active: after ready, top code, clock running | <= 300 uA | 229.3 uA | 70.7 uA | tt | | extracted |
+| idd_off: en low, clock running, reference excluded | <= 1 uA | 0.029 uA | 0.971 uA | ff_hot | | extracted |
+| model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.31 dB | 1.19 dB | tt | ss_cold 0.30, ff_hot 0.25 | model against extracted |
+| model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 5.80 % | 6.2 % | ff_hot | tt 5.49, ss_cold 5.63 | model |
+| sequencer_bench: Icarus self-checking bench | 0 failures | 0 | - | - | - | RTL |
+| sequencer_reset: unknown outputs after reset | 0 | 0 | - | - | - | RTL |
+| sequencer_setup: worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 6.19 ns | 6.19 ns | slow corner (an asynchronous input's 10 ns bound) | fast 7.41 | routed |
+| sequencer_hold: worst hold slack, same | >= 0 ns | 0.103 ns | 0.103 ns | fast corner | slow 0.58 | routed |
+| sequencer_route: routing DRC, antenna, unrouted | 0 | 0 | - | - | - | routed |
+
+The model's and the transistors' tone (bench model, steady tone after the
+chain's own start-up, 4 mV carrier at 7 MHz): tt 26.82 against 27.79 mV,
+ss_cold 28.45 against 29.43 mV, ff_hot 23.48 against 24.17 mV. The whole
+macro's tone in the symbols run: 25.98 mV (tt), 27.65 (ss_cold), 23.51
+(ff_hot); common rotation -10.7, -10.5, -11.1 deg.
+
+The project's own rows (design review findings; signoff/drosq.toml and the
+drawn blocks' configurations):
+
+| row | limit | worst figure | margin | where | source |
+|---|---|---|---|---|---|
+| ed_cm_rejection: 250 kHz common mode at the detector inputs against the envelope tone (R4) | >= 12 dB | 19.47 dB | 7.5 dB | ff_hot | extracted detector |
+| ed_cm_rejection_rclow: the same at ss, 1.62 V, -20 C, low passives | >= 12 dB | 18.26 dB | 6.3 dB | ss_cold_rclow (19.11 at 1.98 V) | extracted detector |
+| out_dc_high, out_dc_low: output DC level (R10) | 0.4-1.2 V | 1.187 V; 0.910 V | 0.013 V; 0.51 V | ss_cold; ff_hot | schematic followers, extracted detector |
+| sf_headroom: least drain-source voltage of the followers (R10) | >= 0.15 V | 0.433 V | 0.28 V | ss_cold | schematic |
+| por_slow_ramp: supply at which por_ok rises, 1 ms ramp (second review, case 1) | 1.0-1.55 V | 1.185 V (ff_hot) to 1.360 V (ss_cold) | 0.19 V | | schematic |
+| bias_ok_hysteresis (case 2) | >= 0.05 uA | 0.0885 uA | 0.039 uA | ss_cold | schematic |
+| stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.040 | 0.96 | ss_cold, sample 18 | extracted |
+| clock_pulse_past_ready: ready in the symbols bench before its clock turns smooth | <= 24.9 us | 19.14 us | 5.8 us | ss_cold | extracted |
+| idd_clock_pulse_past_ready: the same in the idd bench | <= 30.15 us | 29.14 us | 1.0 us | tt, ff_hot | extracted |
+| ed_tone: the detector alone, 0.3 V carrier (drosq_ed) | 75-110 mV | 85.4 mV | 10.4 mV | ff_hot (tt, ss_cold up to 93.7) | extracted (block) |
+| nauta1_gain: NAUTA1 alone at 6 MHz (drosq_nauta1) | 10.4-15.5 V/V | 10.79 V/V | 0.39 V/V | ff_hot (up to 11.82) | extracted (block) |
+| nauta2_gain: NAUTA2 alone at 6 MHz (drosq_nauta2) | 8.9-12.7 V/V | 10.04 V/V | 1.14 V/V | ff_hot (up to 10.75) | extracted (block) |
+
+With the signal on, the outputs sit at 1.185 V at ss_cold (bench symbols),
+15 mV under the output-level ceiling.
+
+## Gain codes and input ranges
+
+Gain at 6 MHz from the source EMF to the detector input (extracted; CI run,
+bench ac, and the gain sweep of `make plots`, sweeps/plots-results.md):
+
+| code g1 g0 | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 11 | 37.94 dB | 39.03 dB | 36.33 dB |
+| 10 | 31.90 dB | 32.75 dB | 30.35 dB |
+| 01 | 25.95 dB | 26.81 dB | 24.46 dB |
+| 00 | 19.91 dB | 20.53 dB | 18.49 dB |
+
+Input range of each code at tt: the lowest and highest carrier (differential
+peak EMF at 7 MHz, sidebands 6 dB below it) at which all eight symbols of the
+rows' stimulus decide within 10 degrees of their phases (the slicer's own
+margin is 22.5 degrees), from the model with its input-referred noise at eight
+fixed seeds, and checked on the transistor chain at both ends (`make ranges`,
+sweeps/ranges-results.md; model, with extracted transistor points; the
+transient runs carry no noise, so the low end's noise margin is the model's
+alone):
+
+| code | lowest carrier (model) | highest carrier (model) | transistors at the two ends |
+|---|---|---|---|
+| 11 | 0.16 mV | >= 100 mV (the model's tables end) | 0 wrong; worst error 0.10 / 0.34 deg |
+| 10 | 0.32 mV | >= 126 mV | 0 wrong; 0.07 / 0.20 deg |
+| 01 | 0.20 mV | >= 126 mV | 0 wrong; 1.73 / 0.41 deg |
+| 00 | 0.40 mV | >= 126 mV | 0 wrong; 1.85 / 0.20 deg |
+
+At the rows' 4 mV carrier and top code the chain runs deep into compression
+(NAUTA2's output about 0.3 V of carrier against a 1 dB swing near 0.1 V): the
+tone is set by the limiting, and a time-invariant compression turns all
+symbols alike, which the common rotation removes. Not characterised: the
+detector's and followers' own noise (not in the model's noise), the ranges at
+ss_cold and ff_hot, and a carrier above 126 mV.
+
+## Supply current
+
+Per block at the operating point, top code, enable high, no signal
+(schematic bias and followers, extracted stages and detector;
+`signoff sim sweeps/plots.toml currents --corner tt,ss_cold,ff_hot`,
+sweeps/currents.sp):
+
+| block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| drosq_bias (mirrors, replicas' references, bias_ok, por_ok) | 14.3 uA | 13.6 uA | 15.5 uA |
+| NAUTA1 (rail source, six inverters, replica) | 136.1 uA | 132.9 uA | 135.3 uA |
+| NAUTA2 | 65.1 uA | 63.5 uA | 64.7 uA |
+| detector (two tails) | 3.8 uA | 3.7 uA | 3.8 uA |
+| output followers | 9.9 uA | 9.7 uA | 10.1 uA |
+| ACC0-ACC2 | no device on vdd | | |
+| chain total | 229.2 uA | 223.5 uA | 229.5 uA |
+
+The whole macro after ready, clock running (bench idd, extracted, CI run):
+229.3 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the
+chain. Power-down (en low, clock running, reference excluded): 0.029 uA at
+ff_hot.
+
+## Drawn blocks
+
+| block | area | layout | checks |
+|---|---|---|---|
+| drosq_nauta1 | 60,241 um2 | layout/drosq_nauta1.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta1.toml) |
+| drosq_nauta2 | 36,608 um2 | layout/drosq_nauta2.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta2.toml) |
+| drosq_ed | 11,251 um2 | layout/drosq_ed.tcl | DRC 0, LVS match (signoff/drosq_ed.toml) |
+| drosq_seq | 50 x 50 um die (2,500 um2) | flow/ (OpenROAD, sky130hd) | routing DRC, antenna, unrouted: 0 (bench flow) |
+
+Not drawn: the bias, the AC couplings (their MIMs are 2 x 26, 2 x 15 and
+2 x 15 pF), the output followers and the top; they are simulated from their
+schematics with estimated wire loads. No whole-macro floor plan exists yet.
+
+![NAUTA1](drosq_nauta1_layout.png) ![NAUTA2](drosq_nauta2_layout.png) ![detector](drosq_ed_layout.png)
+
+## Curves
+
+Generated by doc/plots.py from recorded runs (`make plots`,
+sweeps/plots-results.md; extracted, as each footnote says).
+
+![gain against frequency](drosq_gain.png)
+
+Gain against frequency at the four codes (tt) and the top code at ss_cold and
+ff_hot. The chain peaks near 600 kHz and is 3 dB down at 2.5 MHz: the IF lies
+on the stages' roll-off, about 2 dB per MHz (design review table, P1).
+
+![symbol phases](drosq_phases.png) ![start-up](drosq_startup.png)
+
+The eight symbols at tt after the common rotation, and the start-up with ready
+(bench symbols at tt, run of commit 2ac0de8 with the synthesised sequencer:
+the plot is kept from that run; the CI figures above are from the routed one).
+
+![tone against input level](drosq_tone.png)
+
+The 250 kHz output tone against the input carrier at each gain code, at tt:
+the model's line (model/drosq_model.py fitted at each code; solid over the
+code's input range) and the transistor chain's points at each range's ends
+(`make ranges`, `signoff sim sweeps/ranges.toml ranges --corner tt`, 704 s of
+one core; sweeps/ranges-tone.csv; model, with extracted transistor points).
+In the small-signal region the codes sit 12 and 24 dB apart, the square of
+the 6 and 12 dB gain steps; at the rows' 4 mV carrier the top code is well
+into compression.
+
+## Not met, open, not run
+
+Every row of the specification is met in the CI run named above. What is
+thin, open or not run (design review table, doc/design_review.rst):
+
+- **CPU time (D2), open.** The whole-macro symbols run took 22.9, 23.0 and
+  31.3 minutes (tt, ss_cold, ff_hot; wall time of each run in the CI run of
+  a477a28 on all 8 cores, about one run a core) against the plan's 20, and
+  that `.ci/run` took 37 minutes against its 30-minute aim (README). The clock's
+  breakpoints now stop once the pin gate closes (design notes).
+- **Gain margin (D3).** 0.33 dB at ff_hot, 0.07 dB at the fast, hot,
+  low-supply crossing (sweeps/crossings-results.md): the drawn stages cost
+  2.5 dB against their schematic.
+- **IF on the roll-off (P1).** Gain falls about 2 dB per MHz at the IF: at
+  7 MHz, the rows' +1 MHz offset, the top code gives 34.5 dB at ff_hot (the
+  gain row is at 6 MHz).
+- **Output level.** 1.187 V at ss_cold against the 1.2 V ceiling.
+- **Hold slack.** 0.10 ns at the fast corner, the flow's own hold margin.
+- **Ready after a small input (D7).** At a 1 mV carrier at ff_hot and 7 MHz
+  ready rises 0.89 us after the output settles (sweeps/modes-results.md, run
+  before the routed sequencer).
+- **Start-up creep (P2).** The tone rises 0.5 dB between 25 and 60 us after
+  enable (bench model); settle and ready are not moved by it.
+- **Not run:** mismatch samples of the whole macro (mismatch is run on the
+  chain benches: psrr, stage); the whole macro at the crossings (each block's
+  shortest bench ran there); the input ranges at ss_cold and ff_hot; the
+  detector's and followers' own noise in the model. **Not drawn:** the bias,
+  the AC couplings, the output followers and the top (no floor plan of the
+  whole macro).
