@@ -276,6 +276,16 @@ BENCH --corner CORNER` unless a note says otherwise.
   while en is low). With the routed sequencer (the flow's 16 more cells) the
   all-PULSE idd run at ff_hot took 1,543 s and became the longest bench, so
   this is kept too.
+- **ff_hot costs a third more than tt, by Newton iterations** (still open,
+  D2). The symbols run on the routed sequencer, copies of the deck with
+  `rusage all` (`signoff sim signoff/drosq.toml symbols --corner tt` and
+  `--corner ff_hot` side by side on an otherwise quiet half of the machine):
+  tt 28,105 time points (2,219 rejected), 139,925 iterations, 1,292 s; ff_hot
+  29,884 points (3,048 rejected), 197,442 iterations, 1,799 s. The points
+  barely differ; ff_hot needs 6.6 iterations a point against 5.0, and three
+  quarters of the time is device evaluation (matrix load 1,418 s). Not
+  traced further; the 20-minute aim is met at no corner on the routed
+  sequencer (21.5 min at tt here).
 - **Longer fast-settle does not help the creep after it** (D7). The creep's
   mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
   weak-inversion replica charges the 26 pF caps through the fs switches more
