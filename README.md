@@ -98,7 +98,8 @@ ended SIGNOFF FAIL only because its fault check read the planted logic fault
 as a crash, mended in 2777cfb, which changes no figure). `.ci/run` of 2777cfb
 took 49 min (2,944 s, exit 0) on six cores (`taskset -c 2-7`), while signoff
 ran eight jobs at once there and a second fresh clone ran on the other two
-cores (`taskset -c 0,1`): TWO_CORE_RESULT. The critical path is the
+cores (`taskset -c 0,1`): that one exited 0 after 89 min (5,366 s; spec check
+4,844 s), every configuration SIGNOFF PASS, under the 120-minute cut. The critical path is the
 whole-macro symbols run at ff_hot: 31.3 min on 8 cores (22.9 at tt, 23.0 at
 ss_cold), 34.9 min on the six. The plan's aims, 20 minutes a corner and 30
 minutes of CI, are not met.
