@@ -92,7 +92,10 @@ copy and requires a row to go from met to missed):
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
 | seq_fs_off_by_one | fast-settle counted one clock too long | row sequencer_bench |
 
-CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit a477a28 in a
+CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit dd702f5 in a
+fresh clone on all 8 cores, alone on the machine: exit 0 after 38 min
+(2,259 s; spec check of signoff/drosq.toml 1,833 s), every configuration
+SIGNOFF PASS. `.ci/run` of commit a477a28 in a
 fresh clone on all 8 cores took 37 min (2,213 s; its spec check 1,919 s; it
 ended SIGNOFF FAIL only because its fault check read the planted logic fault
 as a crash, mended in 2777cfb, which changes no figure). `.ci/run` of 2777cfb

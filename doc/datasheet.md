@@ -221,7 +221,8 @@ thin, open or not run (design review table, doc/design_review.rst):
 - **CPU time (D2), open.** The whole-macro symbols run took 22.9, 23.0 and
   31.3 minutes (tt, ss_cold, ff_hot; wall time of each run in the CI run of
   a477a28 on all 8 cores, about one run a core) against the plan's 20, and
-  that `.ci/run` took 37 minutes against its 30-minute aim (README). The clock's
+  that `.ci/run` took 37 minutes against its 30-minute aim (38 minutes for
+  the final commit's, README). The clock's
   breakpoints now stop once the pin gate closes (design notes).
 - **Gain margin (D3).** 0.33 dB at ff_hot, 0.07 dB at the fast, hot,
   low-supply crossing (sweeps/crossings-results.md): the drawn stages cost
