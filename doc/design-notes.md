@@ -318,6 +318,17 @@ BENCH --corner CORNER` unless a note says otherwise.
   gain per stage than Magic's own (ac, ff_hot: chain 36.33 dB); BSIM4's nf
   treats the shared diffusion of the fingers, where separate devices do not.
   Each block's own analog configuration still judges Magic's netlist as it is.
+- **The planted logic fault read as a crash, not a catch.** signoff's fault
+  check needs the seq bench's row to go from met to missed; the Icarus bench
+  ended in $fatal when it counted failures, and signoff took that run as one
+  that gave no value (CI of commit a477a28, faults check FAIL). Fix: with
+  +figures (make seq-figures, the command bench) the bench finishes normally
+  once it has printed failures and unknown_outputs; a time-out still exits
+  non-zero, and `make seq-test` still fails on any failure.
+- **A guard row ran the idd bench at a third corner.** idd_clock_pulse_past_ready
+  was written with no corners, so signoff ran the 25-minute idd bench at
+  ss_cold too (CI of a477a28). Fix: the row names the idd bench's own corners,
+  tt and ff_hot, with its reason.
 - **Benches ran their transient twice.** Cause: in batch mode ngspice runs the
   .control block first and then the deck's own .tran, so a `run` in .control
   doubled the run. Fix: the symbols bench runs its transient only in .control;
