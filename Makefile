@@ -46,18 +46,20 @@ all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
 # Drawn blocks: Magic Tcl from the kit's device generators (layout/).
+# One Magic at a time: the three scripts write in the same folder. (make -j2
+# runs this beside the sequencer's flow, as .ci/run does.)
 layout:
-	$(MAKE) -C layout
+	$(MAKE) -j1 -C layout
 
 # Their extraction (Magic, through signoff extract, with wiring capacitance),
 # parallel fingers merged into one device each as the schematic writes them
 # (tools/merge_fingers.py): what every bench of signoff/drosq.toml simulates.
 DRAWN := drosq_ed drosq_nauta1 drosq_nauta2
 extract: layout
-	@for c in $(DRAWN); do \
-	  signoff extract signoff/$$c.toml $$c || exit 1; \
-	  $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/extracted/merged/$$c.spice || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j1 $(DRAWN:%=build/extracted/merged/%.spice)
+build/extracted/merged/%.spice: build/layout/%.gds signoff/%.toml spice/%.spice tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/merge_fingers.py build/extracted/$*.spice $@
 
 # Flat gate netlist on the kit's cells: flops by dfflibmap, logic by abc.
 $(SEQ)/drosq_seq.v: rtl/drosq_seq.sv Makefile
@@ -108,12 +110,27 @@ test: pytest seq-test signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole; a run that ends in SIGNOFF FAIL or ERROR stops make.
+# Every configuration, whole; a run that ends in SIGNOFF FAIL or ERROR fails make.
+# The whole macro (signoff/drosq.toml) sets CI's time, and for its last minutes
+# only its longest benches still run; so the block configurations run beside it
+# at the lowest priority (nice 19), on the cores that it leaves idle, and each
+# one's log is printed once all have ended.
+BLOCK_CONFIGS := $(filter-out signoff/drosq.toml,$(CONFIGS))
 signoff: all
-	@set -o pipefail; for c in $(CONFIGS); do \
-	  echo "=== signoff run $$c"; \
-	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.log || exit 1; \
-	done
+	@set -o pipefail; rm -f build/*.signoff.rc; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( nice -n 19 signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & \
+	done; \
+	echo "=== signoff run signoff/drosq.toml"; \
+	signoff run signoff/drosq.toml 2>&1 | tee build/drosq.signoff.log; rc=$$?; \
+	wait; \
+	for c in $(BLOCK_CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  echo "=== signoff run $$c"; cat build/$$n.signoff.log; \
+	  [ "$$(cat build/$$n.signoff.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$c did not pass" >&2; rc=1; }; \
+	done; \
+	exit $$rc
 
 demo: all
 	signoff sim signoff/drosq.toml symbols --corner tt --out build/demo

@@ -30,6 +30,23 @@ export DIE_AREA  = 0 0 50 50
 export CORE_AREA = 5 5 45 45
 export PLACE_DENSITY = 0.50
 
+# No port buffers: every pin of this block is wired on the macro, a few tens of
+# microns, to drosq_bias or to the switch gates of the couplings and stages (the
+# SDC gives each its driver and load), so a buffer at each port only added
+# delay, area and switching; the repair step still sizes any output that its
+# load needs (buffers on pon and fs, an and3_2 on ready).
+export DONT_BUFFER_PORTS = 1
+
+# No clock tree. The pin clock has one sink, the first kit clock gate; the
+# gated clocks after the gates have 2 to 9 sinks each in a 40 um core at
+# 16 MHz, which each dlclkp_1 drives directly (no slew or capacitance
+# violation, hold met at the fast corner). The stock CTS built a root, two
+# leaves and a dummy load on each of the four gated clocks, plus a chain of
+# delay buffers to balance the gates against the flops: 19 buffers that would
+# switch at every edge. -clk_nets names only the pin clock, which CTS skips
+# for its single sink.
+export CTS_ARGS = -clk_nets clk -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
+
 # Hold is repaired with 0.1 ns to spare at the fast corner, setup with 0.2 ns
 # at the slow one: the flow's parasitic estimates differ from the routed
 # extraction by some tens of picoseconds.

@@ -19,6 +19,18 @@
 // and at the next falling edge clk_on falls, which stops the clock at the pin
 // gate as well: after ready nothing in the macro switches with the clock. The
 // clear raises clk_on again at once.
+//
+// Clocks, all from that gated clock gclk through kit clock gates, so that only
+// what must switch at 16 MHz does:
+//   sclk  the synchroniser and pon, until pon is up (then they hold);
+//   gclk  a 2-bit prescaler and the falling-edge flop of clk_on;
+//   tclk  one edge in four once pon is up: the count (in ticks of 4 cycles),
+//         the end of fast-settle and ready_q.
+// N_FS and N_RDY are whole numbers of ticks, so fs and ready keep their exact
+// cycle counts. During the 19 us sequence 3 flops and 2 clock-gate latches see
+// every edge, the other 9 flops one edge in four, against 15 flops every edge
+// with one clock: less switching current, and a quarter of the switching for
+// the transistor-level runs of the whole macro to follow.
 module drosq_seq #(
     parameter int N_FS  = 48,   // fast-settle cycles from pon's rise
     parameter int N_RDY = 304   // cycles from pon's rise to ready
@@ -34,14 +46,22 @@ module drosq_seq #(
     output logic ready,
     output logic clk_on    // to the pin gate: low once the sequence is done
 );
-    localparam int CW = $clog2(N_RDY);  // 9 bits for 304: counts 0 .. N_RDY-1
+    localparam int DIV   = 4;                // cycles a tick
+    localparam int T_FS  = N_FS / DIV;       // 12 ticks
+    localparam int T_RDY = N_RDY / DIV;      // 76 ticks
+    localparam int CW    = $clog2(T_RDY);    // 7 bits: counts 0 .. T_RDY-1
+
+    if (N_FS % DIV != 0 || N_RDY % DIV != 0 || T_FS < 1 || T_FS >= T_RDY)
+        $error("drosq_seq: N_FS and N_RDY must be whole ticks of %0d cycles, 0 < N_FS < N_RDY", DIV);
 
     logic          run;        // en AND bias_ok, the synchroniser's input
     logic          clr_n;      // active-low asynchronous clear
     logic          sync1, sync2;
-    logic          pon_q, fs_q, ready_q;
-    logic [CW-1:0] cnt;
+    logic          pon_q, fs_done, ready_q;
+    logic [1:0]    pre;        // prescaler: gclk edges since the last tick
+    logic [CW-1:0] cnt;        // ticks since pon's rise
     logic          ready_n;    // the clock gate's enable
+    logic          tick;       // the next gclk edge is a tick
 
     assign ready_n = ~ready_q;
 
@@ -55,33 +75,49 @@ module drosq_seq #(
     logic gclk;
     sky130_fd_sc_hd__dlclkp_1 u_cg (.CLK(clk), .GATE(ready_n), .GCLK(gclk));
 
+    // Start clock: runs until pon is up; the clear brings pon_q low and lets it
+    // back. The gate's latch is transparent while gclk is low, so the edge that
+    // raises pon_q is the last that passes, whole.
+    logic sclk;
+    sky130_fd_sc_hd__dlclkp_1 u_cg_start (.CLK(gclk), .GATE(~pon_q), .GCLK(sclk));
+
+    // Tick clock: the edge after the prescaler reads DIV-1, once pon is up.
+    logic tclk;
+    assign tick = pon_q & (pre == 2'(DIV - 1));
+    sky130_fd_sc_hd__dlclkp_1 u_cg_tick (.CLK(gclk), .GATE(tick), .GCLK(tclk));
+
     // Two-flop synchroniser: the clear lifts asynchronously, so the first flop
     // may see its recovery time violated; the second gives it a cycle.
-    always_ff @(posedge gclk or negedge clr_n) begin
+    always_ff @(posedge sclk or negedge clr_n) begin
         if (!clr_n) begin
             sync1 <= 1'b0;
             sync2 <= 1'b0;
+            pon_q <= 1'b0;
         end else begin
             sync1 <= run;
             sync2 <= sync1;
+            if (sync2) pon_q <= 1'b1;
         end
     end
 
+    // Prescaler: held at 0 until pon is up, so that the first tick is the
+    // fourth edge after pon's rise.
     always_ff @(posedge gclk or negedge clr_n) begin
+        if (!clr_n)     pre <= '0;
+        else if (pon_q) pre <= pre + 1'b1;
+    end
+
+    // The count, in ticks: fs ends at tick T_FS (cycle N_FS after pon's rise),
+    // ready_q rises at tick T_RDY (cycle N_RDY), and the clock gates stop.
+    always_ff @(posedge tclk or negedge clr_n) begin
         if (!clr_n) begin
-            pon_q   <= 1'b0;
-            fs_q    <= 1'b0;
+            fs_done <= 1'b0;
             ready_q <= 1'b0;
             cnt     <= '0;
-        end else if (!pon_q) begin
-            if (sync2) begin
-                pon_q <= 1'b1;
-                fs_q  <= 1'b1;
-            end
         end else if (!ready_q) begin
             cnt <= cnt + 1'b1;
-            if (cnt == CW'(N_FS - 1))  fs_q    <= 1'b0;
-            if (cnt == CW'(N_RDY - 1)) ready_q <= 1'b1;
+            if (cnt == CW'(T_FS - 1))  fs_done <= 1'b1;
+            if (cnt == CW'(T_RDY - 1)) ready_q <= 1'b1;
         end
     end
 
@@ -97,9 +133,11 @@ module drosq_seq #(
     end
     assign clk_on = ~stop_q;
 
+    // fs rises with pon and falls at the tick that ends fast-settle: two flop
+    // outputs that never change at the same edge, so the gate cannot glitch.
     assign pon   = pon_q;
     assign pon_b = ~pon_q;
-    assign fs    = fs_q;
-    assign fs_b  = ~fs_q;
+    assign fs    = pon_q & ~fs_done;
+    assign fs_b  = ~fs;
     assign ready = ready_q & run;
 endmodule

@@ -286,6 +286,38 @@ BENCH --corner CORNER` unless a note says otherwise.
   quarters of the time is device evaluation (matrix load 1,418 s). Not
   traced further; the 20-minute aim is met at no corner on the routed
   sequencer (21.5 min at tt here).
+- **Whole-macro run, a fifth attempt: a sequencer that switches less** (D2).
+  The cost is the sequence's 19 us: at ff_hot about 60 s of one core a
+  microsecond of counting, against 5 s a microsecond after ready. Profile of
+  that window, copies of the symbols deck cut to 0-8 us with `rusage all`
+  (en at 1 us, pon at 1.26 us), four or five at once on the 8-core machine:
+
+  | sequencer | ff_hot points | iterations | CPU s | tt points | iterations | CPU s |
+  |---|---|---|---|---|---|---|
+  | one clock; the flow's port buffers and three clkbuf_8 (commit fbf724c) | 7,634 | 57,432 | 573 | 6,959 | 36,302 | 365 |
+  | the same RTL, no port buffers, clkbuf_2 tree | 7,116 | 53,992 | 473 | 7,015 | 35,754 | 321 |
+  | three gated clocks, count in ticks of 4 cycles, no port buffers, no clock tree (kept) | 6,939 | 53,323 | 425 | 6,431 | 34,280 | 269 |
+
+  The saving is the devices evaluated at every Newton step (the routed
+  sequencer fell from 69 to 52 cells, about 150 transistors fewer), not the
+  iterations: the gated clocks leave 3 flops and two clock-gate latches on
+  every edge instead of 15 flops, yet ff_hot still needs 7.7 iterations a
+  point against 5.3 at tt. Swapping the flops' special_nfet_01v8 model for
+  its tt card in an ff_hot copy moved the count by 6% (0-3 us: 15,389
+  against 16,405), so it is not that device; not traced further. Also cut:
+  the symbols bench's PULSE clock now ends at 21.0 us (20 us from enable,
+  row clock_pulse_past_ready at most 19.9 us) instead of 26.0. Whole runs
+  (`signoff sim signoff/drosq.toml symbols --corner ff_hot`, and tt, and idd
+  at ff_hot, three at once with up to three scratch runs beside them):
+  symbols ff_hot 1,618 s wall (1,789 s in the CI run of dd702f5), tt 1,192 s
+  (1,325 s), idd ff_hot 1,288 s (1,320 s); every figure as before (symbols
+  ff_hot: 0 wrong, phase error 0.049 deg, settle 11.0 us, ready 19.137 us
+  from enable, margin 8.14 us; idd ff_hot: active 229.48 uA, off 0.027 uA).
+  Also tried: a smooth clock (tanh of a sine, 1 ns edges) through the count
+  counted right only with a fixed 0.05 ns step (pon at 1.2617 us, as with
+  the PULSE); with the adaptive step it miscounted even with chgtol = 1e-16,
+  and with a breakpoint from a bench-only source 0.5 ns ahead of each edge
+  (the step control does not see the cells' switching). The PULSE stays.
 - **Longer fast-settle does not help the creep after it** (D7). The creep's
   mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
   weak-inversion replica charges the 26 pF caps through the fs switches more
@@ -472,6 +504,27 @@ has one sink), and two buf_4 on the clear and a counter enable. Each of them
 switches only with the gated clock or with its own signal, so nothing added
 toggles while the clock is stopped. The platform's KLayout DRC deck on the
 flow's GDS (run once, one thread, outside the bench) found no violation.
+
+Second landing of the flow (D2, fifth attempt in the whole-macro notes above):
+the sequencer has three gated clocks (sclk for the synchroniser and pon until
+pon is up, gclk for a 2-bit prescaler and clk_on's falling-edge flop, tclk one
+edge in four for the count in ticks, the end of fast-settle and ready_q; the
+same 48 and 304 cycles, `make seq-test`), and the flow adds no port buffers
+(DONT_BUFFER_PORTS) and no clock tree (CTS_ARGS names only the pin clock,
+which CTS skips). Synthesis gives 49 cells; the routed netlist has 52: three
+buf_4 from the repair step (on pon, fs and the clear), with and3_2 on ready
+and a nor2_2 resized in place. `signoff sim signoff/drosq.toml flow`: setup
+slack 6.60 ns slow, 7.55 ns fast; hold 0.63 ns slow, 0.121 ns fast; 0
+violations, routing DRC, antenna, unrouted, slew or capacitance.
+
+- **CTS built 19 buffers for four small gated clocks.** With the three clock
+  gates and CTS_BUF_LIST = clkbuf_2, TritonCTS gave each gated clock (2 to 9
+  sinks) a root, two leaves and a dummy load, and balanced the gates (taken as
+  macro sinks) against the flops with a chain of three delay buffers: 19
+  clkbuf_2, most switching at every edge, more than the flops they drive.
+  Fix: no clock tree (CTS_ARGS = -clk_nets clk, a net that CTS skips for its
+  one sink); each dlclkp_1 drives its 2 to 9 clock pins directly, and the
+  slow and fast corners meet setup, hold, slew and capacitance.
 
 - **The bound on the asynchronous inputs failed by 23 ns** at first (en to
   ready). Cause: set_max_delay to an output port subtracts that port's output
