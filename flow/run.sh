@@ -42,6 +42,10 @@ cd "$work"
 
 start=$(date +%s)
 set +e
+# The flow's Makefile runs its steps one after another (NUM_CORES sets the
+# tools' threads) and is not safe under a parallel make: a caller's jobserver
+# (make -j2 at the top, as .ci/run calls it) is not passed on.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 env DROSQ_ROOT="$root" \
     make --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/flow/config.mk" \
