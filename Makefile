@@ -111,20 +111,29 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; a run that ends in SIGNOFF FAIL or ERROR fails make.
-# The whole macro (signoff/drosq.toml) sets CI's time, and for its last minutes
-# only its longest benches still run; so the block configurations run beside it
-# at the lowest priority (nice 19), on the cores that it leaves idle, and each
-# one's log is printed once all have ended.
+# The whole macro (signoff/drosq.toml) sets CI's time, and for most of its run
+# only its longest benches are left, each on one core. The block configurations
+# (about 4 minutes of the whole machine) start, one after another, once at
+# least 3 cores have been free of ngspice at three checks 5 s apart, or once
+# the whole macro's run has ended, whichever comes first (so on 2 cores they
+# follow it). Each log is printed when all have ended. (Started at once beside
+# it, even at nice 19, they slowed its first benches by half: CI of commit
+# 80090ee.)
 BLOCK_CONFIGS := $(filter-out signoff/drosq.toml,$(CONFIGS))
 signoff: all
 	@set -o pipefail; rm -f build/*.signoff.rc; \
-	for c in $(BLOCK_CONFIGS); do \
-	  n=$$(basename $$c .toml); \
-	  ( nice -n 19 signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc ) & \
-	done; \
 	echo "=== signoff run signoff/drosq.toml"; \
-	signoff run signoff/drosq.toml 2>&1 | tee build/drosq.signoff.log; rc=$$?; \
-	wait; \
+	( signoff run signoff/drosq.toml 2>&1 | tee build/drosq.signoff.log ) & top=$$!; \
+	( free=0; limit=$$(( $$(nproc) - 3 )); \
+	  while kill -0 $$top 2>/dev/null && [ $$free -lt 3 ]; do \
+	    sleep 5; \
+	    if [ "$$(pgrep -c -x ngspice)" -le "$$limit" ]; then free=$$((free + 1)); else free=0; fi; \
+	  done; \
+	  for c in $(BLOCK_CONFIGS); do \
+	    n=$$(basename $$c .toml); \
+	    signoff run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc; \
+	  done ) & blocks=$$!; \
+	wait $$top; rc=$$?; wait $$blocks; \
 	for c in $(BLOCK_CONFIGS); do \
 	  n=$$(basename $$c .toml); \
 	  echo "=== signoff run $$c"; cat build/$$n.signoff.log; \

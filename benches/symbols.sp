@@ -9,11 +9,12 @@
 * 250 kHz period and prints the figures.
 * Solver: KLU (the default sparse solver spent a third of the run factoring);
 * largest step 10 ns, 14 per carrier period. The clock is a PULSE source, every
-* edge a breakpoint, until 21.0 us (20 us from enable), past ready (19.14 us
-* from enable) and the falling edge at which the sequencer closes the pin gate
-* (clk_on); from there the same clock is a smooth wave without breakpoints,
-* which then reaches only the closed gate's input. Row clock_pulse_past_ready
-* holds ready to 19.9 us from enable. Profile and attempts in the design notes: at tt this took the
+* edge a breakpoint, from 0.95 us (just before enable) to 20.5 us (19.5 us from
+* enable), past ready (19.14 us from enable) and the falling edge at which the
+* sequencer closes the pin gate (clk_on); before and after that window the pin
+* gate is closed and the same clock is a smooth wave without breakpoints, which
+* reaches only the gate's input. Row clock_pulse_past_ready holds ready to
+* 19.4 us from enable. Profile and attempts in the design notes: at tt this took the
 * run from 29.7 to 19.0 min of one core, with the tone 0.5% and the common
 * rotation 0.03 deg from the all-PULSE run's.
 
@@ -35,12 +36,13 @@ ren enr en 1k
 rg1 vdd g1 1k
 rg0 vdd g0 1k
 
-* 16 MHz clock, running from t = 0, through 200 Ohm: 336 PULSE periods (1 ns
-* edges) to 21.0 us, then the same clock as vdd/2 (1 + tanh(22 sin(2 pi f t)))
-* in phase with it (10-90% edges of 1.0 ns), switched in at the middle of a
-* low half-period, where both are at 0 V.
-vclkp clkp 0 pulse(0 {vdd} 10n 1n 1n 30.25n 62.5n 336)
-bclk clkr 0 v = v(clkp) + (time > 20.994875e-6 ? {vdd}/2*(1 + tanh(22*sin(2*pi*16e6*(time - 10.5e-9)))) : 0)
+* 16 MHz clock, running from t = 0, through 200 Ohm: vdd/2 (1 + tanh(22 sin(2
+* pi f t))) (10-90% edges of 1.0 ns) while en is low, then 313 PULSE periods
+* (1 ns edges) in phase with it from 0.9475 us to 20.49 us, then the smooth
+* wave again; each switch falls in the middle of a low half-period, where both
+* are at 0 V.
+vclkp clkp 0 pulse(0 {vdd} 0.9475u 1n 1n 30.25n 62.5n 313)
+bclk clkr 0 v = v(clkp) + ((time < 0.932375e-6) || (time > 20.494875e-6) ? {vdd}/2*(1 + tanh(22*sin(2*pi*16e6*(time - 10.5e-9)))) : 0)
 rclk clkr clk 200
 
 * Symbol phase theta (radians) and the whole-signal step phi.  Symbols start at

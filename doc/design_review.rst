@@ -112,11 +112,12 @@ stands in ``signoff/pending``.
        flow exists
      - row idd_off at ff_hot on the routed netlist
      - closed: the sequencer goes through the kit's stock OpenROAD flow
-       (flow/run.sh); its routed netlist, with the 16 cells that the flow
-       added (port buffers, three clkbuf_8 and a clock load after the kit
-       clock gate, two buf_4), is what the whole-macro decks simulate, as
-       extracted kit cells; nothing was added ahead of the pin gate. idd_off
-       at ff_hot on it: see the datasheet (CI run)
+       (flow/run.sh); its routed netlist, with what the flow added (three
+       buf_4 from the repair step and two gates resized; since the fifth D2
+       attempt no port buffers and no clock tree, the kit clock gates
+       driving their few flops directly), is what the whole-macro decks
+       simulate, as extracted kit cells; nothing was added ahead of the pin
+       gate. idd_off at ff_hot on it: see the datasheet (CI run)
    * - R10
      - a PMOS follower leaves about 0.2 V for its current source at ss_cold
      - M

@@ -90,7 +90,7 @@ copy and requires a row to go from met to missed):
 | acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (32.9 dB at ff_hot) |
 | sf_well_to_vdd | output followers' n-wells to vdd instead of their sources | row out_dc_high (1.27 V at ss_cold) |
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
-| seq_fs_off_by_one | fast-settle counted one clock too long | row sequencer_bench |
+| seq_fs_off_by_one | fast-settle counted one tick (four clock cycles) too long | row sequencer_bench |
 
 CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit dd702f5 in a
 fresh clone on all 8 cores, alone on the machine: exit 0 after 38 min
@@ -127,7 +127,9 @@ else in the project imports it.
   decision (one 97.5 us transient of the whole macro: about 20 minutes of one
   core).
 - `make test`: the Python tests, the sequencer's Icarus bench, then
-  `signoff run` whole on every configuration in signoff/.
+  `signoff run` whole on every configuration in signoff/ (the block
+  configurations beside the whole macro's, at the lowest CPU priority; each
+  log is printed when all have ended).
 - `make`: synthesises the sequencer with Yosys to sky130_fd_sc_hd, takes it
   through the kit's stock OpenROAD flow (`make flow`, flow/run.sh, about
   2.5 minutes) and writes its routed netlist as SPICE of kit cells

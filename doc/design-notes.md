@@ -318,6 +318,27 @@ BENCH --corner CORNER` unless a note says otherwise.
   the PULSE); with the adaptive step it miscounted even with chgtol = 1e-16,
   and with a breakpoint from a bench-only source 0.5 ns ahead of each edge
   (the step control does not see the cells' switching). The PULSE stays.
+  A damped trapezoid (option xmu = 0.3) cut the iterations by 13% on the
+  sequencer alone, but the whole-macro run at ss_cold then raised ready at
+  10.89 us instead of 19.14 (the count went wrong) and read the tone 6% low
+  (26.04 against 27.67 mV): rejected. The symbols bench's PULSE window now
+  also starts just before enable (0.95 us; the clock is the smooth wave while
+  en is low and the pin gate closed) and ends at 20.5 us: 9% less CPU over
+  the first 3 us at ff_hot, pon's rise moved by 35 ps.
+- **The block configurations slowed the whole macro's run when started
+  beside it.** CI of commit 80090ee (fresh clone, 8 cores, alone): the four
+  block configurations started at once beside signoff/drosq.toml at nice 19.
+  The stage bench's 60 mismatch runs then took 42 s each (29 s in the CI of
+  dd702f5), the idd runs started 517 s into the spec check instead of 345 s,
+  and idd at ff_hot ended last (1,796 s, against 1,680 s for symbols at
+  ff_hot); `.ci/run` took 2,050 s (34 min), every configuration SIGNOFF
+  PASS. Fix: they start, one after another, once three cores have been free
+  of ngspice for three checks in a row, or when the whole macro's run ends.
+- **The flow failed under make -j2.** Given the caller's jobserver, the
+  flow's Makefile asked for 2_1_floorplan.sdc before the step that writes it
+  had run. Fix: flow/run.sh unsets MAKEFLAGS before it calls the flow. Also,
+  pin access took 23 of global routing's 27 s on two threads, and as much in
+  detailed routing: .ci/run gives the flow every core (NUM_CORES).
 - **Longer fast-settle does not help the creep after it** (D7). The creep's
   mechanism: ACC0's coupled nodes start 60-90 mV from vcm1 when fs falls (the
   weak-inversion replica charges the 26 pF caps through the fs switches more
