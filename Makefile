@@ -113,10 +113,10 @@ pytest:
 # Every configuration, whole; a run that ends in SIGNOFF FAIL or ERROR fails make.
 # The whole macro (signoff/drosq.toml) sets CI's time, and for most of its run
 # only its longest benches are left, each on one core. The block configurations
-# (about 4 minutes of the whole machine) start, one after another, once at
-# least 3 cores have been free of ngspice at three checks 5 s apart, or once
-# the whole macro's run has ended, whichever comes first (so on 2 cores they
-# follow it). Each log is printed when all have ended. (Started at once beside
+# (about 4 minutes of the whole machine) start, one after another, once its
+# simulations have filled every core and then left at least 3 free at three
+# checks 5 s apart, or once the whole macro's run has ended, whichever comes
+# first (so on 2 cores they follow it). Each log is printed when all have ended. (Started at once beside
 # it, even at nice 19, they slowed its first benches by half: CI of commit
 # 80090ee.)
 BLOCK_CONFIGS := $(filter-out signoff/drosq.toml,$(CONFIGS))
@@ -124,10 +124,11 @@ signoff: all
 	@set -o pipefail; rm -f build/*.signoff.rc; \
 	echo "=== signoff run signoff/drosq.toml"; \
 	( signoff run signoff/drosq.toml 2>&1 | tee build/drosq.signoff.log ) & top=$$!; \
-	( free=0; limit=$$(( $$(nproc) - 3 )); \
+	( busy=0; free=0; cores=$$(nproc); \
 	  while kill -0 $$top 2>/dev/null && [ $$free -lt 3 ]; do \
-	    sleep 5; \
-	    if [ "$$(pgrep -c -x ngspice)" -le "$$limit" ]; then free=$$((free + 1)); else free=0; fi; \
+	    sleep 5; n=$$(pgrep -c -x ngspice); \
+	    [ "$$n" -ge "$$cores" ] && busy=1; \
+	    if [ $$busy = 1 ] && [ "$$n" -le $$((cores - 3)) ]; then free=$$((free + 1)); else free=0; fi; \
 	  done; \
 	  for c in $(BLOCK_CONFIGS); do \
 	    n=$$(basename $$c .toml); \

@@ -332,8 +332,12 @@ BENCH --corner CORNER` unless a note says otherwise.
   dd702f5), the idd runs started 517 s into the spec check instead of 345 s,
   and idd at ff_hot ended last (1,796 s, against 1,680 s for symbols at
   ff_hot); `.ci/run` took 2,050 s (34 min), every configuration SIGNOFF
-  PASS. Fix: they start, one after another, once three cores have been free
-  of ngspice for three checks in a row, or when the whole macro's run ends.
+  PASS. Fix: they start, one after another, once the whole macro's
+  simulations have filled every core and then left three free for three
+  checks in a row, or when its run ends. (The first form of the fix left out
+  "filled every core": in the CI run of commit 7269b1b the block
+  configurations started during signoff's set-up, before any ngspice, and
+  the idd runs again started late; that run was stopped after 13 minutes.)
 - **The flow failed under make -j2.** Given the caller's jobserver, the
   flow's Makefile asked for 2_1_floorplan.sdc before the step that writes it
   had run. Fix: flow/run.sh unsets MAKEFLAGS before it calls the flow. Also,
