@@ -181,7 +181,14 @@ stands in ``signoff/pending``.
        26,000 time points, 19.0 min at tt on the synthesised sequencer; with
        the routed sequencer (16 more cells) the CI run of commit a477a28
        took 22.9, 23.0 and 31.3 min (tt, ss_cold, ff_hot) and `.ci/run` 37
-       min on 8 cores (README); open at ff_hot and for CI's 30 minutes
+       min on 8 cores. A fifth attempt: the sequencer counts on kit clock
+       gates in ticks of four cycles, the flow adds no port buffers and no
+       clock tree (69 to 52 routed cells), the PULSE clock covers only the
+       sequence, the block configurations run in the whole macro's last
+       minutes; a damped trapezoid (xmu) miscounted and was rejected. CI run
+       of commit de5501a: 19.3, 17.7 and 27.4 min, `.ci/run` 31.2 min on 8
+       cores (README); open at ff_hot (about 7.7 Newton iterations a point
+       against 5.3 at tt, cause not found) and for CI's 30 minutes
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic

@@ -45,7 +45,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its
 figure, limit, margin, worst corner and sample, and its source (model,
 schematic or extracted), the gain codes' input ranges, the pins, the supply
 current per block, the drawn blocks' areas and the main curves. The table
-below follows it: `.ci/run` in a fresh clone of commit 2777cfb (CI=true, an
+below follows it: `.ci/run` in a fresh clone of commit de5501a (CI=true, an
 empty HOME; every configuration in signoff/ ended SIGNOFF PASS, and
 signoff/drosq.toml met 28 of 28 rows and caught 3 of 3 planted faults), with
 NAUTA1, NAUTA2 and the detector simulated from their extracted layouts, the
@@ -68,11 +68,11 @@ and, where a row has samples, over 20 fixed-seed mismatch samples at each.
 | cm_gain | -1.30 dB (ss_cold, sample 20) | <= 0 dB | extracted |
 | stability | 0.926 (ss_cold, sample 6) | <= 0.95 | extracted |
 | idd_active | 229.3 uA (tt) | <= 300 uA | extracted |
-| idd_off | 0.029 uA (ff_hot), routed sequencer | <= 1 uA | extracted |
+| idd_off | 0.027 uA (ff_hot), routed sequencer | <= 1 uA | extracted |
 | model_agreement | 0.31 dB (tt) | <= 1.5 dB | model against extracted |
 | model_evm | 5.80 % (ff_hot) | <= 12 % (stretch) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 | RTL |
-| sequencer_setup, sequencer_hold | 6.19 ns, 0.103 ns | >= 0 ns | routed |
+| sequencer_setup, sequencer_hold | 6.60 ns, 0.121 ns | >= 0 ns | routed |
 | sequencer_route | 0 violations | 0 | routed |
 
 The project's own rows (stage_split, the detector's common-mode rejection,
@@ -92,20 +92,20 @@ copy and requires a row to go from met to missed):
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
 | seq_fs_off_by_one | fast-settle counted one tick (four clock cycles) too long | row sequencer_bench |
 
-CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit dd702f5 in a
-fresh clone on all 8 cores, alone on the machine: exit 0 after 38 min
-(2,259 s; spec check of signoff/drosq.toml 1,833 s), every configuration
-SIGNOFF PASS. `.ci/run` of commit a477a28 in a
-fresh clone on all 8 cores took 37 min (2,213 s; its spec check 1,919 s; it
-ended SIGNOFF FAIL only because its fault check read the planted logic fault
-as a crash, mended in 2777cfb, which changes no figure). `.ci/run` of 2777cfb
-took 49 min (2,944 s, exit 0) on six cores (`taskset -c 2-7`), while signoff
-ran eight jobs at once there and a second fresh clone ran on the other two
-cores (`taskset -c 0,1`): that one exited 0 after 89 min (5,366 s; spec check
-4,844 s), every configuration SIGNOFF PASS, under the 120-minute cut. The critical path is the
-whole-macro symbols run at ff_hot: 31.3 min on 8 cores (22.9 at tt, 23.0 at
-ss_cold), 34.9 min on the six. The plan's aims, 20 minutes a corner and 30
-minutes of CI, are not met.
+CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit de5501a in a
+fresh clone on all 8 cores, alone on the machine: exit 0 after 31.2 min
+(1,873 s; spec check of signoff/drosq.toml 1,679 s, its faults 72 s), every
+configuration SIGNOFF PASS. The critical path is the whole-macro symbols run
+at ff_hot, 27.4 min (19.3 at tt, 17.7 at ss_cold; idd at ff_hot 21.2 min,
+started 5.5 min in, behind the stage bench's mismatch runs). The fifth
+attempt (design notes) brought it there from 38 min (commit dd702f5): the
+sequencer counts on gated clocks, the flow adds no port buffers and no clock
+tree, the symbols bench's PULSE clock covers only the sequence, the flow
+takes every core, and the block configurations run in the whole macro's
+last minutes. The 2-core figure, 89 min (5,366 s, every configuration
+SIGNOFF PASS, under the 120-minute cut), is of commit 2777cfb (`taskset -c
+0,1`), before these changes; not run again. The plan's aims, 20 minutes a
+corner (met at tt and ss_cold) and 30 minutes of CI, are not met.
 
 ## Tools
 

@@ -9,7 +9,9 @@ phase, frequency offset and LO phase noise, common to the carrier and both
 sidebands, cancel in the squaring. A sequencer (SystemVerilog, through the
 kit's stock OpenROAD flow) releases the bias, holds the AC couplings in
 fast-settle for 3 us, and raises ready once the output has settled; then it
-stops the clock at the pin.
+stops the clock at the pin. It counts on kit clock gates, in ticks of four
+cycles, so that during the 19 us sequence only a prescaler and two gate
+latches see every clock edge.
 
 ## Where each figure comes from
 
@@ -53,11 +55,16 @@ fixed-seed mismatch samples at each.
 
 ## Electrical characteristics
 
-Run: `.ci/run` in a fresh clone of commit 2777cfb with CI=true and an empty
+Run: `.ci/run` in a fresh clone of commit de5501a with CI=true and an empty
 HOME (`signoff run` of each configuration in signoff/, all five ending SIGNOFF
-PASS; signoff/drosq.toml: 28 of 28 rows, 3 of 3 planted faults caught). The
-run of commit a477a28 before it gave the same figures. Source: extracted (see
-above) unless the row says otherwise. "Margin" is the distance from the worst
+PASS; signoff/drosq.toml: 28 of 28 rows, 3 of 3 planted faults caught). Its
+figures were compared with the CI run of commit dd702f5, before the
+sequencer's gated clocks and the flow without port buffers or clock tree:
+every row that does not simulate the sequencer read the same; the whole-macro
+rows and the flow's moved as the tables give (phase error by at most
+0.001 deg, ready's margin by at most 1 ns, idd_off from 0.029 to 0.027 uA,
+setup and hold slack up). Source: extracted (see above) unless the row says
+otherwise. "Margin" is the distance from the worst
 figure to the limit.
 
 Rows of the specification (locked):
@@ -66,7 +73,7 @@ Rows of the specification (locked):
 |---|---|---|---|---|---|---|
 | function_tt: wrong symbols at tt | 0 | 0 | - | tt | - | extracted |
 | function: wrong symbols | 0 | 0 | - | every corner | 0, 0, 0 | extracted |
-| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.182 deg | 9.8 deg | ss_cold | tt 0.181, ff_hot 0.049 | extracted |
+| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.182 deg | 9.8 deg | ss_cold | tt 0.180, ff_hot 0.049 | extracted |
 | settle: enable to the tone within 1 dB | <= 20 us | 11.0 us | 9.0 us | ss_cold, ff_hot | tt 10.75 | extracted |
 | ready_after_settle: ready's rise after settling | >= 0 us | 8.14 us | 8.14 us | ff_hot | tt 8.39, ss_cold 8.14 | extracted |
 | gain at 6 MHz, top code | >= 36 dB | 36.33 dB | 0.33 dB | ff_hot | tt 37.94, ss_cold 39.03 | extracted |
@@ -77,13 +84,13 @@ Rows of the specification (locked):
 | cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -1.30 dB | 1.30 dB | ss_cold, sample 20 | -2.05 to -1.30 | extracted |
 | stability: cross-coupled loop gain, 20 samples a corner | <= 0.95 | 0.926 | 0.024 | ss_cold, sample 6 | 0.823 to 0.926 | extracted |
 | idd_active: after ready, top code, clock running | <= 300 uA | 229.3 uA | 70.7 uA | tt | | extracted |
-| idd_off: en low, clock running, reference excluded | <= 1 uA | 0.029 uA | 0.971 uA | ff_hot | | extracted |
+| idd_off: en low, clock running, reference excluded | <= 1 uA | 0.027 uA | 0.973 uA | ff_hot | | extracted |
 | model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.31 dB | 1.19 dB | tt | ss_cold 0.30, ff_hot 0.25 | model against extracted |
 | model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 5.80 % | 6.2 % | ff_hot | tt 5.49, ss_cold 5.63 | model |
 | sequencer_bench: Icarus self-checking bench | 0 failures | 0 | - | - | - | RTL |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | - | - | - | RTL |
-| sequencer_setup: worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 6.19 ns | 6.19 ns | slow corner (an asynchronous input's 10 ns bound) | fast 7.41 | routed |
-| sequencer_hold: worst hold slack, same | >= 0 ns | 0.103 ns | 0.103 ns | fast corner | slow 0.58 | routed |
+| sequencer_setup: worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 6.60 ns | 6.60 ns | slow corner (an asynchronous input's 10 ns bound) | fast 7.55 | routed |
+| sequencer_hold: worst hold slack, same | >= 0 ns | 0.121 ns | 0.121 ns | fast corner | slow 0.63 | routed |
 | sequencer_route: routing DRC, antenna, unrouted | 0 | 0 | - | - | - | routed |
 
 The model's and the transistors' tone (bench model, steady tone after the
@@ -104,7 +111,7 @@ drawn blocks' configurations):
 | por_slow_ramp: supply at which por_ok rises, 1 ms ramp (second review, case 1) | 1.0-1.55 V | 1.185 V (ff_hot) to 1.360 V (ss_cold) | 0.19 V | | schematic |
 | bias_ok_hysteresis (case 2) | >= 0.05 uA | 0.0885 uA | 0.039 uA | ss_cold | schematic |
 | stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.040 | 0.96 | ss_cold, sample 18 | extracted |
-| clock_pulse_past_ready: ready in the symbols bench before its clock turns smooth | <= 24.9 us | 19.14 us | 5.8 us | ss_cold | extracted |
+| clock_pulse_past_ready: ready in the symbols bench before its clock turns smooth | <= 19.4 us | 19.14 us | 0.26 us | ss_cold | extracted |
 | idd_clock_pulse_past_ready: the same in the idd bench | <= 30.15 us | 29.14 us | 1.0 us | tt, ff_hot | extracted |
 | ed_tone: the detector alone, 0.3 V carrier (drosq_ed) | 75-110 mV | 85.4 mV | 10.4 mV | ff_hot (tt, ss_cold up to 93.7) | extracted (block) |
 | nauta1_gain: NAUTA1 alone at 6 MHz (drosq_nauta1) | 10.4-15.5 V/V | 10.79 V/V | 0.39 V/V | ff_hot (up to 11.82) | extracted (block) |
@@ -167,7 +174,7 @@ sweeps/currents.sp):
 
 The whole macro after ready, clock running (bench idd, extracted, CI run):
 229.3 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the
-chain. Power-down (en low, clock running, reference excluded): 0.029 uA at
+chain. Power-down (en low, clock running, reference excluded): 0.027 uA at
 ff_hot.
 
 ## Drawn blocks
@@ -199,8 +206,10 @@ on the stages' roll-off, about 2 dB per MHz (design review table, P1).
 ![symbol phases](drosq_phases.png) ![start-up](drosq_startup.png)
 
 The eight symbols at tt after the common rotation, and the start-up with ready
-(bench symbols at tt, run of commit 2ac0de8 with the synthesised sequencer:
-the plot is kept from that run; the CI figures above are from the routed one).
+(bench symbols at tt, run of commit 2ac0de8 with the synthesised sequencer of
+one clock: the plot is kept from that run; the CI figures above are from the
+routed sequencer with gated clocks, whose ready rises at the same 19.14 us
+from enable).
 
 ![tone against input level](drosq_tone.png)
 
@@ -218,12 +227,12 @@ into compression.
 Every row of the specification is met in the CI run named above. What is
 thin, open or not run (design review table, doc/design_review.rst):
 
-- **CPU time (D2), open.** The whole-macro symbols run took 22.9, 23.0 and
-  31.3 minutes (tt, ss_cold, ff_hot; wall time of each run in the CI run of
-  a477a28 on all 8 cores, about one run a core) against the plan's 20, and
-  that `.ci/run` took 37 minutes against its 30-minute aim (38 minutes for
-  the final commit's, README). The clock's
-  breakpoints now stop once the pin gate closes (design notes).
+- **CPU time (D2), open at ff_hot and for CI's 30 minutes.** In the CI run
+  named above (all 8 cores, about one run a core) the whole-macro symbols
+  run took 19.3, 17.7 and 27.4 minutes (tt, ss_cold, ff_hot) against the
+  plan's 20, and `.ci/run` took 31.2 minutes (1,873 s) against its 30-minute
+  aim (README). ff_hot needs about 7.7 Newton iterations a time point
+  against 5.3 at tt, for a reason not found (design notes, five attempts).
 - **Gain margin (D3).** 0.33 dB at ff_hot, 0.07 dB at the fast, hot,
   low-supply crossing (sweeps/crossings-results.md): the drawn stages cost
   2.5 dB against their schematic.
@@ -231,7 +240,7 @@ thin, open or not run (design review table, doc/design_review.rst):
   7 MHz, the rows' +1 MHz offset, the top code gives 34.5 dB at ff_hot (the
   gain row is at 6 MHz).
 - **Output level.** 1.187 V at ss_cold against the 1.2 V ceiling.
-- **Hold slack.** 0.10 ns at the fast corner, the flow's own hold margin.
+- **Hold slack.** 0.12 ns at the fast corner, near the flow's own 0.1 ns hold margin.
 - **Ready after a small input (D7).** At a 1 mV carrier at ff_hot and 7 MHz
   ready rises 0.89 us after the output settles (sweeps/modes-results.md, run
   before the routed sequencer).

@@ -324,7 +324,13 @@ BENCH --corner CORNER` unless a note says otherwise.
   (26.04 against 27.67 mV): rejected. The symbols bench's PULSE window now
   also starts just before enable (0.95 us; the clock is the smooth wave while
   en is low and the pin gate closed) and ends at 20.5 us: 9% less CPU over
-  the first 3 us at ff_hot, pon's rise moved by 35 ps.
+  the first 3 us at ff_hot, pon's rise moved by 35 ps. Result, CI run of
+  commit de5501a (fresh clone, 8 cores, alone): symbols 1,156, 1,063 and
+  1,643 s (tt, ss_cold, ff_hot; 1,325, about 1,330 and 1,789 s in the CI run
+  of dd702f5), idd 839 and 1,269 s (tt, ff_hot), `.ci/run` 1,873 s (31.2 min,
+  against 2,259 s), every configuration SIGNOFF PASS with the same figures
+  but for the whole-macro and flow rows (datasheet). Still open: ff_hot's
+  27.4 minutes and CI's 30.
 - **The block configurations slowed the whole macro's run when started
   beside it.** CI of commit 80090ee (fresh clone, 8 cores, alone): the four
   block configurations started at once beside signoff/drosq.toml at nice 19.
