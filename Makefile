@@ -116,9 +116,9 @@ pytest:
 # (about 4 minutes of the whole machine) start, one after another, once its
 # simulations have filled every core and then left at least 3 free at three
 # checks 5 s apart, or once the whole macro's run has ended, whichever comes
-# first (so on 2 cores they follow it). Each log is printed when all have ended. (Started at once beside
-# it, even at nice 19, they slowed its first benches by half: CI of commit
-# 80090ee.)
+# first (so on 2 cores they follow it). Each log is printed when all have
+# ended. (Started at once beside it, even at nice 19, they slowed its first
+# benches by half: CI of commit 80090ee.)
 BLOCK_CONFIGS := $(filter-out signoff/drosq.toml,$(CONFIGS))
 signoff: all
 	@set -o pipefail; rm -f build/*.signoff.rc; \

@@ -14,9 +14,11 @@
 * sequencer closes the pin gate (clk_on); before and after that window the pin
 * gate is closed and the same clock is a smooth wave without breakpoints, which
 * reaches only the gate's input. Row clock_pulse_past_ready holds ready to
-* 19.4 us from enable. Profile and attempts in the design notes: at tt this took the
-* run from 29.7 to 19.0 min of one core, with the tone 0.5% and the common
-* rotation 0.03 deg from the all-PULSE run's.
+* 19.4 us from enable. Profile and attempts in the design notes: ending the
+* PULSE clock after ready took the run at tt from 29.7 to 19.0 min of one core,
+* with the tone 0.5% and the common rotation 0.03 deg from the all-PULSE run's;
+* in the CI run of commit de5501a (sequencer with gated clocks) it took 19.3,
+* 17.7 and 27.4 min at tt, ss_cold and ff_hot.
 
 .include "../spice/drosq.spice"
 .include "$ROOT/build/seq/drosq_seq.spice"
