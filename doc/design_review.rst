@@ -244,9 +244,11 @@ stands in ``signoff/pending``.
        vcm1 when fs falls, relaxing through the bias resistors, about 8 us);
        a longer fast-settle made it worse (design notes). At a 1 mV carrier
        (a quarter of the rows' level) ready still rises after the output
-       settles, but at ff_hot and 7 MHz only 0.89 us after (settle 18.25 us;
-       4.14 us at 5 MHz; 8.14 us at ss_cold either way) (``make modes``,
-       sweeps/modes-results.md, extracted stages and detector)
+       settles, but at ff_hot and 7 MHz only 0.64 us after (settle 18.5 us;
+       4.14 us at 5 MHz; 8.14 us at ss_cold either way) (``make modes`` on
+       the routed sequencer with gated clocks, sweeps/modes-results.md,
+       extracted stages and detector; 0.89 us, settle 18.25 us, on the
+       earlier synthesised sequencer)
    * - P1
      - (found by the project's gain sweep, make plots) the chain peaks near
        600 kHz (48.6 dB at tt) and is 3 dB down at 2.5 MHz: the IF lies on

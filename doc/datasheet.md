@@ -242,8 +242,10 @@ thin, open or not run (design review table, doc/design_review.rst):
 - **Output level.** 1.187 V at ss_cold against the 1.2 V ceiling.
 - **Hold slack.** 0.12 ns at the fast corner, near the flow's own 0.1 ns hold margin.
 - **Ready after a small input (D7).** At a 1 mV carrier at ff_hot and 7 MHz
-  ready rises 0.89 us after the output settles (sweeps/modes-results.md, run
-  before the routed sequencer).
+  ready rises 0.64 us after the output settles (settle 18.5 us, read in
+  0.25 us steps; `make modes` on the routed sequencer with gated clocks,
+  sweeps/modes-results.md, extracted; 0.89 us on the earlier synthesised
+  sequencer).
 - **Start-up creep (P2).** The tone rises 0.5 dB between 25 and 60 us after
   enable (bench model); settle and ready are not moved by it.
 - **Not run:** mismatch samples of the whole macro (mismatch is run on the

@@ -361,7 +361,12 @@ BENCH --corner CORNER` unless a note says otherwise.
   --corner ss_cold --at amp=1m --at fc=5meg`, schematic stages). Kept: 48.
   On the drawn stages (`make modes`, sweeps/modes-results.md) the 1 mV
   carrier at ff_hot and 7 MHz settles at 18.25 us, 0.89 us before ready
-  (4.14 us at 5 MHz, 8.14 us at ss_cold): met, with little margin. Where the
+  (4.14 us at 5 MHz, 8.14 us at ss_cold): met, with little margin. Run again
+  on the routed sequencer with gated clocks (`make modes`, ready at the same
+  19.137 us): settle 18.5 us and a margin of 0.64 us there, the other cases
+  as before (supply ramp 8.45 and 8.76 us, late reference 7.14 and 7.32
+  us, no reference: no ready); settle is read in 0.25 us steps, so this is
+  one step. Where the
   chain is not compressed, its gain follows the operating points that ACC0
   and the detector's new gate bias (vb, about 2 us) bring back, so a
   small input settles last. Still open: remove the creep (a low-impedance
