@@ -42,8 +42,8 @@ export DONT_BUFFER_PORTS = 1
 # 16 MHz, which each dlclkp_1 drives directly (no slew or capacitance
 # violation, hold met at the fast corner). The stock CTS built a root, two
 # leaves and a dummy load on each of the four gated clocks, plus a chain of
-# delay buffers to balance the gates against the flops: 19 buffers that would
-# switch at every edge. -clk_nets names only the pin clock, which CTS skips
+# delay buffers to balance the gates against the flops: 19 buffers, most of
+# them on clocks that switch at every edge. -clk_nets names only the pin clock, which CTS skips
 # for its single sink.
 export CTS_ARGS = -clk_nets clk -buf_list sky130_fd_sc_hd__clkbuf_2 -dont_use_dummy_load
 

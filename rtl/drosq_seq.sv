@@ -28,9 +28,10 @@
 //         the end of fast-settle and ready_q.
 // N_FS and N_RDY are whole numbers of ticks, so fs and ready keep their exact
 // cycle counts. During the 19 us sequence 3 flops and 2 clock-gate latches see
-// every edge, the other 9 flops one edge in four, against 15 flops every edge
-// with one clock: less switching current, and a quarter of the switching for
-// the transistor-level runs of the whole macro to follow.
+// every edge and the other 9 flops one edge in four, where one clock had all
+// 15 flops on every edge. (In the whole-macro transistor runs this cut the
+// Newton iterations little; what they saved came mostly from the smaller
+// routed netlist: design notes, D2.)
 module drosq_seq #(
     parameter int N_FS  = 48,   // fast-settle cycles from pon's rise
     parameter int N_RDY = 304   // cycles from pon's rise to ready
@@ -134,7 +135,10 @@ module drosq_seq #(
     assign clk_on = ~stop_q;
 
     // fs rises with pon and falls at the tick that ends fast-settle: two flop
-    // outputs that never change at the same edge, so the gate cannot glitch.
+    // outputs that never change at the same clock edge, so the gate does not
+    // glitch while the sequence runs. At a clear both fall at once and fs may
+    // pulse for about a gate delay, while the macro is being turned off or
+    // restarted (its sequence begins with fs high).
     assign pon   = pon_q;
     assign pon_b = ~pon_q;
     assign fs    = pon_q & ~fs_done;

@@ -128,8 +128,8 @@ else in the project imports it.
   core).
 - `make test`: the Python tests, the sequencer's Icarus bench, then
   `signoff run` whole on every configuration in signoff/ (the block
-  configurations beside the whole macro's, at the lowest CPU priority; each
-  log is printed when all have ended).
+  configurations start once the whole macro's simulations leave three cores
+  free, or after it; each log is printed when all have ended).
 - `make`: synthesises the sequencer with Yosys to sky130_fd_sc_hd, takes it
   through the kit's stock OpenROAD flow (`make flow`, flow/run.sh, about
   2.5 minutes) and writes its routed netlist as SPICE of kit cells

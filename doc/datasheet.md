@@ -231,8 +231,9 @@ thin, open or not run (design review table, doc/design_review.rst):
   named above (all 8 cores, about one run a core) the whole-macro symbols
   run took 19.3, 17.7 and 27.4 minutes (tt, ss_cold, ff_hot) against the
   plan's 20, and `.ci/run` took 31.2 minutes (1,873 s) against its 30-minute
-  aim (README). ff_hot needs about 7.7 Newton iterations a time point
-  against 5.3 at tt, for a reason not found (design notes, five attempts).
+  aim (README). While the sequence runs, ff_hot needs about 7.7 Newton
+  iterations a time point against 5.3 at tt (0-8 us copies of the deck), for
+  a reason not found (design notes, five attempts).
 - **Gain margin (D3).** 0.33 dB at ff_hot, 0.07 dB at the fast, hot,
   low-supply crossing (sweeps/crossings-results.md): the drawn stages cost
   2.5 dB against their schematic.
