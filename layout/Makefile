@@ -10,6 +10,7 @@ KLAYOUT  ?= klayout
 ROOT     := $(abspath $(CURDIR)/..)
 OUT      := $(ROOT)/build/layout
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LYP      := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 
 .PHONY: all png clean
 CELLS    := drosq_ed drosq_nauta1 drosq_nauta2
@@ -27,7 +28,7 @@ $(OUT)/%.gds: %.tcl kit.tcl
 
 png: $(CELLS:%=$(ROOT)/doc/%_layout.png)
 $(ROOT)/doc/%_layout.png: $(OUT)/%.gds png.py
-	$(KLAYOUT) -zz -r png.py -rd gds=$< -rd png=$@
+	$(KLAYOUT) -zz -r png.py -rd gds=$< -rd png=$@ -rd lyp=$(LYP)
 
 clean:
 	rm -f $(OUT)/*.gds $(OUT)/*.magic.log

@@ -165,8 +165,9 @@ OpenROAD flow (config, SDC, the flow script, the timing script); `benches/`
 plain ngspice decks; `layout/` the Magic Tcl of the drawn blocks; `model/` the
 Python model of the signal path (`drosq_model.py`), its command bench
 (`bench.py`, `decks.py`), the EVM measurement (`evm.py`) and the phase and
-settling measurement (`phase.py`); `tools/` the gate-netlist-to-SPICE writer
-and the finger merger of the extractions; `tests/` pytest, the sequencer's
+settling measurement (`phase.py`); `tools/` the gate-netlist-to-SPICE writer,
+the finger merger of the extractions and the wiring capacitance of a net by
+neighbour in an extraction (`netcap.py`); `tests/` pytest, the sequencer's
 Icarus bench and the planted faults (`tests/faults/`); `signoff/` the
 configurations, the locked limits copy and `pending`; `sweeps/` the runs kept
 out of CI and their recorded results; `doc/` the datasheet, the design notes,
