@@ -28,7 +28,7 @@
 #     XMS, B3       rail source (own n-well at vdd, n-tap line under it), tracks vdd rail nw vss
 #     XRT, XRB      the n-well divider, snakes
 #   channel         m1 spines joining the array's nets to the column's MIMs
-#   column (right)  XC5 over XR5, XC4 over XR4, XCW
+#   column (right)  XC5 over XR5 and XRD1, XC4 over XR4 and XRD2, XCW
 source [file join [file dirname [info script]] kit.tcl]
 set D [spice_read [file join [file dirname [info script]] .. spice $cell.spice] $cell]
 load $cell -force
@@ -130,8 +130,8 @@ set xms [expr {$xc - (0.65 + $nfs * $ps) / 2.0}]
 set xme [expr {$xms + 0.65 + $nfs * $ps}]
 set xK [expr {max($xA + 1.4, $ax0 + $AW + 1.0, $xme + 2.0)}]   ;# the channel, past all of them
 set sp {}; set i 0
-foreach n {nw rail outp g4 vcm g5 outn} { dict set sp $n [expr {$xK + 0.8 * $i}]; incr i }
-set xB [expr {[dict get $sp outn] + 1.4}]         ;# the column's stacks
+foreach n {nw rail outp g4 vcm g5 outn cmo} { dict set sp $n [expr {$xK + 0.8 * $i}]; incr i }
+set xB [expr {[dict get $sp cmo] + 1.4}]          ;# the column's stacks
 set xC [expr {$xB + 1.8}]                       ;# the column's MIMs
 
 # ============================ the array =================================
@@ -266,12 +266,16 @@ stack $xA [sy B3 rail] m2 m4; wire m4 0.6 [list $xA [sy B3 rail] [expr {$XDr - 2
 span B3 rail $xA
 rect m3 [expr {$XDr - 0.6}] [expr {[sy B0 vss] - 0.3}] [expr {$xA + 0.3}] [expr {[sy B0 vss] + 0.3}]
 stack $xA [sy B0 vss] m2 m3; span B0 vss $xA
-# the column: XC5 over XR5, XC4 over XR4, XCW; heads to banks R5 (below XC5), R4 (between)
+# the column: XC5 over XR5 and XRD1, XC4 over XR4 and XRD2, XCW; heads to banks R5
+# (below XC5) and R4 (between), one track for each net of the two resistors
 set yC5 $yD
 set yC4 [expr {$yC5 + [mh XC5] + 3.0}]
 set yCW [expr {$yC4 + [mh XC4] + 2.0}]
-bank R5 [expr {$yC5 - 2.2}] 1.2 [list [net XR5 1] [net XR5 0]]
-bank R4 [expr {$yC4 - 2.2}] 1.2 [list [net XR4 1] [net XR4 0]]
+foreach {b rs} {R5 {XR5 XRD1} R4 {XR4 XRD2}} {
+    set ns {}
+    foreach r $rs { foreach k {1 0} { if {[net $r $k] ni $ns} { lappend ns [net $r $k] } } }
+    bank $b [expr {[set ::yC[string index $b 1]] - 2.2}] [expr {[llength $ns] > 2 ? 0.8 : 1.2}] $ns
+}
 proc colmim {n y top bot} {   ;# top plate from a stack at xB (m4), bottom by an m3 tab
     global xB xC
     mim $n $xC $y
@@ -282,12 +286,16 @@ proc colmim {n y top bot} {   ;# top plate from a stack at xB (m4), bottom by an
     stack $xB $yb m2 m3
     span K$n $top $xB; span K$n $bot $xB
 }
-foreach {n y r rb} [list XC5 $yC5 XR5 R5 XC4 $yC4 XR4 R4] {
+foreach {n y rs rb} [list XC5 $yC5 {XR5 XRD1} R5 XC4 $yC4 {XR4 XRD2} R4] {
     colmim $n $y [net $n 0] [net $n 1]
-    set nx [expr {2 * int(ceil([P $r l] / (2.0 * ([P $n l] - 2.0))))}]
-    set yr [expr {$y + 0.5}]
-    lassign [snake $r [expr {$xC + 0.25}] $yr $nx] ha hb
-    foreach h [list $ha $hb] k {0 1} { head $h [expr {$yr + 0.5}]; reach $rb [net $r $k] $h [expr {$yr + 0.5}] }
+    set xr [expr {$xC + 0.25}]
+    foreach r $rs {   ;# side by side under the MIM, 2 um apart
+        set nx [expr {2 * int(ceil([P $r l] / (2.0 * ([P $n l] - 2.0))))}]
+        set yr [expr {$y + 0.5}]
+        lassign [snake $r $xr $yr $nx] ha hb
+        foreach h [list $ha $hb] k {0 1} { head $h [expr {$yr + 0.5}]; reach $rb [net $r $k] $h [expr {$yr + 0.5}] }
+        set xr [expr {$hb + 0.175 + 2.0}]
+    }
 }
 colmim XCW $yCW [net XCW 0] [net XCW 1]
 # the strip, right to left from under XCD's right edge
@@ -322,16 +330,24 @@ foreach n $strip {
     set x [expr {$x - 2.5}]
 }
 
-# spines in the channel
-foreach {n banks} {
+# spines in the channel; each pair resistor's bank joins the spines of its two nets
+# (the netlist's: g4 and vcm for XR4)
+set spb {
     nw   {T B3 KXCW}
     rail {P B3 KXCW}
     vcm  {Fvcm B0 B2}
-    outp {P N B2 R5 KXC4}
-    outn {P N B2 R4 KXC5}
-    g4   {Fg4 B2 R4 KXC4}
-    g5   {Fg5 B2 R5 KXC5}
-} { spine $n [dict get $sp $n] $banks }
+    outp {P N B2 KXC4}
+    outn {P N B2 KXC5}
+    g4   {Fg4 B2 KXC4}
+    g5   {Fg5 B2 KXC5}
+}
+foreach {r b} {XR4 R4 XR5 R5 XRD1 R5 XRD2 R4} {
+    foreach k {0 1} {
+        set m [net $r $k]
+        if {![dict exists $spb $m] || $b ni [dict get $spb $m]} { dict lappend spb $m $b }
+    }
+}
+dict for {n banks} $spb { spine $n [dict get $sp $n] $banks }
 # the replica's vcm leaves by its exit into B2; the left spines: inp, inn
 spine inp 1.3 {B0 B2}
 spine inn 2.0 {B0 B2}

@@ -153,26 +153,30 @@ def rise_time(time, value, level, after):
     return None
 
 
-def read_outputs(path):
-    """time, outp, outn and ready of a bench's waveform file."""
+def read_outputs(path, with_ready=True):
+    """time, outp, outn and (with_ready) ready of a bench's waveform file."""
     names, data = read_waveform(path)
-    wanted = ["time", "v(outp)", "v(outn)", "v(ready)"]
+    wanted = ["time", "v(outp)", "v(outn)"] + (["v(ready)"] if with_ready else [])
     lower = [n.lower() for n in names]
     if any(w not in lower for w in wanted):
         raise MeasureError(f"{path}: columns {names}, wanted {wanted}")
     return tuple(data[:, lower.index(w)] for w in wanted)
 
 
-def measure(path, vdd):
-    """The figures of one run of the bench, as (name, value) pairs in print order."""
-    time, outp, outn, ready = read_outputs(path)
+def measure(path, vdd, with_ready=True):
+    """The figures of one run of the bench, as (name, value) pairs in print order.
+
+    with_ready=False reads a bench without the sequencer (the chain's interferer
+    bench): no ready column, and no ready figures.
+    """
+    columns = read_outputs(path, with_ready)
+    time, outp, outn = columns[:3]
     diff = outp - outn
 
     settle, final = settle_time(time, diff)
     phases = [fit_tone(time, diff, symbol_start(k) + T_SYMBOL - PERIOD)[1] for k in range(len(SYMBOLS))]
     rotation, errors, decided = decide(phases)
     wrong = sum(d != s for d, s in zip(decided, SYMBOLS))
-    t_ready = rise_time(time, ready, vdd / 2, T_EN)
 
     grid, p = uniform(time, outp, T_EN + T_PREAMBLE - 2 * PERIOD, T_EN + T_PREAMBLE)
     n = uniform(time, outn, T_EN + T_PREAMBLE - 2 * PERIOD, T_EN + T_PREAMBLE)[1]
@@ -182,6 +186,9 @@ def measure(path, vdd):
                ("outp_dc_v", float(np.mean(p))), ("outn_dc_v", float(np.mean(n)))]
     figures += [(f"symbol{k}_deg", math.degrees(wrap(ph - rotation))) for k, ph in enumerate(phases)]
     figures += [(f"symbol{k}_decided", d) for k, d in enumerate(decided)]
+    if not with_ready:
+        return figures
+    t_ready = rise_time(time, columns[3], vdd / 2, T_EN)
     if t_ready is None:
         raise MeasureError("ready never rose: " + " ".join(f"{a} = {b:.6g}" for a, b in figures))
     figures += [("ready_us", (t_ready - T_EN) * 1e6), ("ready_margin_us", (t_ready - T_EN) * 1e6 - settle * 1e6)]
@@ -212,14 +219,17 @@ def measure_steady(path, vdd, t0, end):
 
 
 def main(argv):
-    """python3 -m model.phase WAVEFORM VDD, or WAVEFORM VDD --steady T0_US END_US:
-    print the figures, or fail."""
+    """python3 -m model.phase WAVEFORM VDD, WAVEFORM VDD --chain (no ready column),
+    or WAVEFORM VDD --steady T0_US END_US: print the figures, or fail."""
     steady = len(argv) == 6 and argv[3] == "--steady"
-    if len(argv) != 3 and not steady:
-        print("usage: phase.py WAVEFORM VDD [--steady T0_US END_US]", file=sys.stderr)
+    chain = len(argv) == 4 and argv[3] == "--chain"
+    if len(argv) != 3 and not steady and not chain:
+        print("usage: phase.py WAVEFORM VDD [--chain | --steady T0_US END_US]", file=sys.stderr)
         return 2
     try:
-        if steady:
+        if chain:
+            figures = measure(argv[1], float(argv[2]), with_ready=False)
+        elif steady:
             figures = measure_steady(argv[1], float(argv[2]), float(argv[4]) * 1e-6, float(argv[5]) * 1e-6)
         else:
             figures = measure(argv[1], float(argv[2]))

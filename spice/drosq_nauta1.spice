@@ -140,21 +140,37 @@ XN3 outp outp vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=28 ad=10.88 as=1
 XP6 outn outn rail nw sky130_fd_pr__pfet_01v8 w=140 l=0.5 nf=28 ad=21.75 as=21.75 pd=158.70 ps=158.70  $ Inv6 self-loaded on outn
 XN6 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=28 ad=10.88 as=10.88 pd=83.70 ps=83.70
 * Inv4 (g4 -> outn), Inv5 (g5 -> outp): the cross-coupled pair, its gates AC-coupled.
-* Inv4 gets outp through XC4 and sits at DC on its own output outn through XR4: at DC it
-* is a self-loaded inverter like Inv6, so the stage has no regeneration there and its DC
-* differential gain is about its common-mode gain (-1.7 dB): the offset of the devices
-* reaches the outputs about once, not 25 times. From ~20 kHz up the pair regenerates as
-* before, with the gate divider k = XC4/(XC4 + gate) in L.
+* Inv4 gets outp through XC4 and is held at DC through XR4 at cmo, the outputs' own
+* common mode (the midpoint of XRD1 and XRD2 across the outputs). Below the coupling's
+* corner (~0.57 MHz) the pair does not regenerate: the stage's differential gain there
+* is about gm1/(gm3 + go) (+4 dB), so the devices' offset reaches the outputs less than
+* twice over. Above it the coupling's phase lead makes the pair look inductive as well as
+* negative: with the output capacitance the stage becomes a band-pass that peaks near the
+* IF (design review G1, G9; the chain at 1 MHz 15-17 dB under its 6 MHz gain, design
+* notes). Where XR4 ends matters three ways (design notes, band-pass chain):
+*   - on the other output (as the pair's 2.1 MOhm did): XR4 then spans the two outputs'
+*     opposite swings and loads each by ~2/R, 22 uS at 92 kOhm, 1.5 dB of gain;
+*   - on vcm (the replica's trip point): no DM load, but Inv4's gate then sits at vcm
+*     while Inv3's sits at the output, so any common-mode offset of the outputs from vcm
+*     (ACC0's node after fast-settle, a large input's rectification) moves gm3 against
+*     gm5 and so L: at ss_cold NAUTA1's gain crept by 9 dB over 25 us;
+*   - on cmo: cmo is a virtual ground in DM, so XR4 and XR5 load no output, and at DC
+*     each gate sits at the outputs' own common mode, as Inv3's and Inv6's do, so L keeps
+*     to its device ratios whatever the common mode. XRD1, XRD2 load each output by 1/R
+*     (3.4 uS, ~0.3 dB); common-mode time constant (XRD + XR4)(XC4 + gate) ~3.5 us.
 XP4 outn g4 rail nw sky130_fd_pr__pfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.70 ps=158.70  $ Inv4; W5/W3 = 1.036 with k sets L
 XN4 outn g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=72.5 l=0.5 nf=29 ad=10.88 as=10.88 pd=83.70 ps=83.70
 XP5 outp g5 rail nw sky130_fd_pr__pfet_01v8 w=145 l=0.5 nf=29 ad=21.75 as=21.75 pd=158.70 ps=158.70  $ Inv5
 XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=72.5 l=0.5 nf=29 ad=10.88 as=10.88 pd=83.70 ps=83.70
 XC4 outp g4 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6  $ 10 pF, >= 10x the gate with its Miller part: k ~ 0.95
 XC5 outn g5 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6  $ 10 pF
-XR4 g4 outn vss sky130_fd_pr__res_high_po w=0.35 l=2310  $ ~2.1 MOhm: corner ~14 kHz (R sees outp + outn)
-XR5 g5 outp vss sky130_fd_pr__res_high_po w=0.35 l=2310  $ ~2.1 MOhm
-* fast-settle: while fs is high each gate is tied to its own output, so the RC above
-* starts settled when fs falls (its time constant is ~11 us); half-size dummies on fs_b
+XR4 g4 cmo vss sky130_fd_pr__res_high_po w=0.35 l=30  $ ~28 kOhm: tau ~0.28 us with XC4 + gate, peak near 6 MHz
+XR5 g5 cmo vss sky130_fd_pr__res_high_po w=0.35 l=30  $ ~28 kOhm
+XRD1 outp cmo vss sky130_fd_pr__res_high_po w=0.35 l=320  $ ~300 kOhm: cmo, the outputs' common mode
+XRD2 outn cmo vss sky130_fd_pr__res_high_po w=0.35 l=320  $ ~300 kOhm
+* fast-settle: while fs is high each gate is tied to its output's DC; with the coupling's
+* 0.28 us time constant the gates would settle within 1.5 us without it, so it only holds
+* them at a known level while the bias starts; half-size dummies on fs_b
 XSG4 g4 fs outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ ~5 kOhm into ~10 pF
 XSG5 g5 fs outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDG4 g4 fs_b g4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ half-size dummy: charge cancel

@@ -241,3 +241,39 @@ def test_steady_command_line(tmp_path, capsys):
     assert found and float(found.group(1)) == pytest.approx(20, abs=0.01)
     assert phase.main(["phase.py", str(path), "1.8", "--steady", "1"]) == 2
     assert phase.main(["phase.py", str(tmp_path / "none.txt"), "1.8", "--steady", "1", "40"]) == 1
+
+
+def chain_file(tmp_path, diff, name="interferer.txt"):
+    """A waveform of the chain's interferer bench: outp and outn, no ready column."""
+    t = np.arange(0, END, 2e-9)
+    return write(tmp_path / name, t, {"v(outp)": 0.9 + diff(t) / 2, "v(outn)": 0.9 - diff(t) / 2})
+
+
+def test_chain_mode_decides_without_ready(tmp_path):
+    found = dict(phase.measure(chain_file(tmp_path, lambda t: tone(t, rotation=-0.7, amplitude=0.03)),
+                               1.8, with_ready=False))
+    assert found["wrong_symbols"] == 0
+    assert found["phase_err_deg"] < 0.5
+    assert found["tone_mv"] == pytest.approx(30, rel=0.01)
+    assert "ready_us" not in found and "ready_margin_us" not in found
+
+
+def test_chain_mode_catches_a_swapped_sign(tmp_path):
+    found = dict(phase.measure(chain_file(tmp_path, lambda t: tone(t, sign=-1)), 1.8, with_ready=False))
+    assert found["wrong_symbols"] > 0
+
+
+def test_chain_mode_needs_both_outputs(tmp_path):
+    t = np.arange(0, END, 2e-9)
+    path = write(tmp_path / "interferer.txt", t, {"v(outp)": 0.9 + tone(t) / 2})
+    with pytest.raises(phase.MeasureError):
+        phase.measure(path, 1.8, with_ready=False)
+
+
+def test_chain_command_line(tmp_path, capsys):
+    path = chain_file(tmp_path, lambda t: tone(t, amplitude=0.02))
+    assert phase.main(["phase.py", str(path), "1.8", "--chain"]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^wrong_symbols = 0$", out, re.M)
+    assert "ready" not in out
+    assert phase.main(["phase.py", str(tmp_path / "none.txt"), "1.8", "--chain"]) == 1
