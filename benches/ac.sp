@@ -2,7 +2,8 @@
 * ACC0 -> NAUTA1 -> ACC1 -> NAUTA2 -> ACC2 -> drosq_ed -> drosq_sf (2 pF a side), on the
 * real drosq_bias (en and pon high, pon_b low, 1 uA into ibias from its own source);
 * source 2 kOhm + 1 pF per side; fs low (running). Prints gain_db (top code, source EMF
-* to the detector input), step_db (three adjacent steps) and the gain of each code.
+* to the detector input), step_db (three adjacent steps), the gain of each code, and
+* the top code's gain at 1, 3, 5, 7 and 11 MHz with each against the 6 MHz gain.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -89,6 +90,33 @@ echo "stage2_db = $&s2g"
 echo "acc0_db = $&a0"
 echo "acc1_db = $&a1"
 echo "acc2_db = $&a2"
+* the chain's shape at the top code (design review G1, G9): gain at 1, 3, 5, 7 and
+* 11 MHz, and each against the 6 MHz gain (negative: under it)
+ac lin 1 1meg 1meg
+let g = vdb(a2p, a2n)
+let r = g - $g11
+echo "gain_1mhz_db = $&g"
+echo "rel_1mhz_db = $&r"
+ac lin 1 3meg 3meg
+let g = vdb(a2p, a2n)
+let r = g - $g11
+echo "gain_3mhz_db = $&g"
+echo "rel_3mhz_db = $&r"
+ac lin 1 5meg 5meg
+let g = vdb(a2p, a2n)
+let r = g - $g11
+echo "gain_5mhz_db = $&g"
+echo "rel_5mhz_db = $&r"
+ac lin 1 7meg 7meg
+let g = vdb(a2p, a2n)
+let r = g - $g11
+echo "gain_7mhz_db = $&g"
+echo "rel_7mhz_db = $&r"
+ac lin 1 11meg 11meg
+let g = vdb(a2p, a2n)
+let r = g - $g11
+echo "gain_11mhz_db = $&g"
+echo "rel_11mhz_db = $&r"
 * code 10: g0 low (NAUTA1 -6 dB)
 alter vg0 dc=0
 alter vg0b dc=$vddv
