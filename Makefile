@@ -12,6 +12,8 @@
 #   make crossings  each block's shortest bench at the crossings of the ranges,
 #                   outside CI (sweeps/Makefile; results in sweeps/)
 #   make modes      the whole macro through mode changes, outside CI (sweeps/)
+#   make interferer the chain beside a CW interferer, SIR swept at tt, outside CI
+#                   (sweeps/interferer.mk)
 #   make plots      the runs of the datasheet's plots, then doc/plots.py: doc/drosq_*.png
 #                   (not the layouts), outside CI (sweeps/plots.mk; results in sweeps/)
 #   make ranges     each gain code's input range from the model, with the transistor
@@ -41,7 +43,7 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes plots clean
+.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes plots interferer clean
 all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
@@ -166,7 +168,7 @@ $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 	  tests/seq/tb_drosq_seq.sv rtl/drosq_seq.sv $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 # Runs kept out of CI, with recorded results (sweeps/).
-crossings modes plots: all
+crossings modes plots interferer: all
 	$(MAKE) -C sweeps $@
 
 # Each gain code's input range from the model, with its transistor check (sweeps/ranges.mk).
