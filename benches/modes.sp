@@ -8,6 +8,7 @@
 *   tib    the 1 uA reference starts at tib (1 s: absent for the whole run)
 *   amp    carrier peak, differential (4 mV in the locked rows)
 *   fc     carrier frequency: 7 MHz is the locked +1 MHz offset, 5 MHz the other sign
+*   g1v, g0v  the gain code's pins (1 1: the top code)
 * The source, loads, clock and supply impedance are those of the symbols bench;
 * the signal is a steady symbol 0 (carrier and its two sidebands, 6 dB below).
 * The run lasts 45 us. The post (model/phase.py --steady) reads settling from
@@ -18,7 +19,7 @@
 .include "../spice/drosq.spice"
 .include "$ROOT/build/seq/drosq_seq.spice"
 
-.param amp=4m fc=7meg fm=250k vcms=0.9 tramp=0 tib=0
+.param amp=4m fc=7meg fm=250k vcms=0.9 tramp=0 tib=0 g1v=1 g0v=1
 
 * Supply: steady, or a ramp from 1 us (a source of 0.5 Ohm either way).
 vsup vsup 0 pwl(0 {tramp > 0 ? 0 : vdd} 1u {tramp > 0 ? 0 : vdd} {1u + max(tramp, 1n)} {vdd})
@@ -35,9 +36,12 @@ rent vdd ent 1k
 * the case picks one of the two drives (a 1 GOhm pair, so the other is no load)
 ren1 ens en {tramp > 0 ? 1e9 : 1}
 ren2 ent en {tramp > 0 ? 1 : 1e9}
-* gain code 11 through 1 kOhm from the supply
-rg1 vdd g1 1k
-rg0 vdd g0 1k
+* gain code through 1 kOhm from the supply (1) or from vss (0): the top code 11 unless
+* g1v, g0v say otherwise (the other resistor of each pair, 1 GOhm, is no load)
+rg1h vdd g1 {g1v > 0.5 ? 1k : 1e9}
+rg1l vss g1 {g1v > 0.5 ? 1e9 : 1k}
+rg0h vdd g0 {g0v > 0.5 ? 1k : 1e9}
+rg0l vss g0 {g0v > 0.5 ? 1e9 : 1k}
 
 * 16 MHz clock with 1 ns edges through 200 Ohm, running from t = 0; with a
 * ramping supply its high level is the supply's (a clock from the node's logic).
