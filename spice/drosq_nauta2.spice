@@ -59,7 +59,8 @@
 * Layout: layout/drosq_nauta2.tcl (over layout/nauta.tcl) draws this cell from the kit's
 * generators; its wiring capacitance comes from the extraction, so no estimated wire
 * loads stand here (they stood at 70 fF on g4 and g5, 20 fF on the rail and 10 fF on
-* each output before the layout; the drawn outputs carry about 150-250 fF).
+* each output before the layout; the drawn outputs carry about 150 fF of wiring each besides
+* their coupling MIM, Magic extraction of the one-row floor plan).
 .subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 66 uA rail
@@ -169,6 +170,17 @@ XP4 outn g4 rail nw sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=17 ad=10.44 as=10.44 p
 XN4 outn g4 vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
 XP5 outp g5 rail nw sky130_fd_pr__pfet_01v8 w=68 l=0.5 nf=17 ad=10.44 as=10.44 pd=77.22 ps=77.22  $ Inv5
 XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=17 ad=5.22 as=5.22 pd=41.22 ps=41.22
+* XC4, XC5 orientation: the kit's first terminal is the top plate (capm, metal4), the second
+* the bottom plate (metal3). Bottom plate over bare substrate (Magic extraction of one 54.6 um
+* MIM alone): 50 fF to vss, top plate 5.7 fF. Bottom on g4, g5 (drawn): each output sees
+* about 6 fF of its MIM and the gate 50; bottom on the output: the output would see 50 fF.
+* (A 10 pF MIM, 70.6 um: 78 fF and 7.4 fF.)
+* Emulated on the extraction of a two-row floor plan (that parasitic moved from g4, g5 to the
+* outputs), the chain's gain at 6 MHz rose about 0.3 dB at tt, ss_cold and ff_hot: the gates
+* cost more per fF there;
+* drawn on the gates as the floor plan's rule (never on a stage output) stands: on a gate
+* the plate's capacitance lowers k, which the loop gain's device ratio (and XCX4 in NAUTA2)
+* sets anyway, while on an output it adds to the capacitance that limits the stage.
 XC4 outp g4 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6  $ 6 pF, >= 10x the gate with its Miller part: k ~ 0.92 with XCX4
 XC5 outn g5 sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6  $ 6 pF
 XCX4 g4 vss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8  $ 200 fF: trims k, so L, between finger steps

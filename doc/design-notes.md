@@ -95,6 +95,34 @@ BENCH --corner CORNER` unless a note says otherwise.
   tracks with quiet nets brought it to 12-13%. Open: shorter output wiring,
   or more rail current (the active current has about 70 uA of room under the
   300 uA row).
+- **The one-row floor plan loads the outputs** (review of the drawn core, G3),
+  and the two-row redraw that halved that load made every transient of the
+  chain 10 to 40 times costlier; it is not kept. Cause of the load: each
+  output runs on tracks the length of a one-row array, over the device
+  strips' full-length metal1 and under the rail MIM's vss plate, and on to a
+  MIM column at the far end: NAUTA1's outp carries 106 fF to vss, 76 fF to the
+  rail, 21 fF to outn (tools/netcap.py on the Magic extraction). The redraw:
+  two rows mirrored about one n-well (the one-row order cut at its centre and
+  stacked, so every pair keeps its centroid), the rail MIM beside the array,
+  metal1 on each strip only where its track runs, and the coupling MIMs above
+  and below the array's centre on one metal3 spine per output. Wiring on each
+  output besides its coupling MIM: NAUTA1 about 250 to 115-121 fF, NAUTA2 150
+  to 70-74 fF; chain gain at 6 MHz (bench ac, band-pass chain) 39.53, 41.23,
+  37.07 dB at tt, ss_cold, ff_hot against 38.91, 40.54, 36.54 on the one-row
+  plan, 36.81 dB at the fast, hot, 1.62 V crossing (36.27); NAUTA1 63,022
+  um2, NAUTA2 39,359 um2. But the chain bench interferer at tt, which took
+  about 3 minutes of one core, had not finished after 11; a 10 us piece of it
+  took 40-95 s against 4 s, with 392-716 rejected time points against 8, on
+  the same waveforms. The extraction with NAUTA2 redrawn alone ran as fast as
+  before; NAUTA1's carried it. Bisection of NAUTA1's extracted capacitors
+  (each group's far end moved to vss, totals kept) cleared it with two
+  unrelated groups (the coupling MIMs' plate-to-plate and gate-to-vss
+  capacitance; the rail's and vbp's coupling to vdd), so no single coupling
+  was found; nor did reordering the g4, g5 tracks away from the input
+  segments' gate tracks help (716). The whole-macro runs, already near CI's
+  time, could not take it. The one-row plan stays; the script of the two-row
+  plan is not in the tree. Open (G3): gain at least 37.5 dB at every corner
+  (36.54 dB at ff_hot on the one-row plan).
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
@@ -108,6 +136,81 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **The stage bench slowed to about 45 s a sample.** Cause: the DC sweeps for
   swing1db_mv solved the whole chain with the servo at every point. Fix: the
   servos are off during the sweeps, which stop at 20 mV a side.
+
+## Band-pass chain (design review G1, G2, G9)
+
+Runs in this section: `signoff sim` of the benches named, NAUTA1, NAUTA2 and the
+detector from their extracted layouts (the pair resistors patched into the
+merged extraction for the trials; the committed values re-drawn and
+re-extracted), the other blocks from their schematics. "Shape" is the chain's
+gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
+
+- **The chain peaked near 600 kHz** (48.6 dB at tt, 3 dB down at 2.5 MHz), so
+  an interferer 5 MHz below the IF got about 10 dB more gain than the signal.
+  Bench interferer (new, the chain with detector and followers on its real
+  bias, no sequencer), old chain at tt, CW interferer at 1 MHz at -4 dB SIR:
+  tone 0.78 mV against 19.1 mV with the interferer at 11 MHz, phase error
+  10.2 deg, settle 31.5 us. Cause: the cross-coupled pair's coupling (XC4 with
+  2.1-3.2 MOhm, corner ~14 kHz) regenerates from 20 kHz up, and the output
+  capacitance sets the roll-off. Fix, in three trials below: the pair
+  resistors at ~28 kOhm (NAUTA1) and ~51 kOhm (NAUTA2), tau ~0.3 us, so the
+  pair's phase lead makes it look inductive near the IF.
+- **First trial: the pair resistors shortened where they were (gate to the
+  other output).** Sweeping l from 2310/3520 down to 50/80 um moved the peak up
+  to 3-4.5 MHz, but the 6 MHz gain fell (tt: 37.94 dB at 2310/3520, 37.18 at
+  80/150, 35.58 at 60/100; ff_hot 35.2 at 90/170) before 1 MHz fell 15 dB under
+  it. Cause: the resistor spans the two outputs' opposite swings (at 6 MHz g4
+  follows outp through XC4 while XR4's other end is on outn), so it loads each
+  output by about 2/R: 22 uS at 92 kOhm against the output's 60-100 uS
+  (Re(Ydm) at 6 MHz rose from 67 to 99 uS, from injected-current AC runs).
+- **Second trial: the pair resistors to vcm** (the replica's trip point, an AC
+  ground). Shape at tt with l = 30/55: 6 MHz 39.85 dB (+1.9 dB), 1 MHz 16.5 dB
+  under it, 3 MHz level with it; ff_hot 37.39 dB. But the chain bench at
+  ss_cold, 4 mV, no interferer, settled at 23.25 us (the old chain: 11.0):
+  NAUTA1's 6 MHz output grew from 14 to 41 mV between 5 and 29 us. Cause:
+  Inv4's gate then sits at vcm while Inv3's sits at its own output, so a
+  common-mode offset of the outputs from vcm moves gm3 against gm5 and so the
+  loop gain; ACC0's coupled node had been left 18 mV under vcm1 when
+  fast-settle fell (vcm1 was still rising: the replica charges both 26 pF
+  nodes through the switches, 516 mV at 4.2 us, 537 at 4.3 us), and drained
+  away with ACC0's 7.7 us.
+- **Third trial, kept: the pair resistors to cmo**, the outputs' own common
+  mode, the midpoint of two ~300 kOhm res_high_po (XRD1, XRD2) across the
+  outputs. cmo is a virtual ground in DM, so XR4 and XR5 load no output; at DC
+  each gate sits at the outputs' common mode, as Inv3's and Inv6's do, so the
+  loop gain keeps to its device ratios. XRD costs 3.4 uS an output: 39.07 dB at
+  tt against 39.69 on vcm (l = 1000: 39.42 dB, but a common-mode time constant
+  of 10 us, and a 60 mV code-00 input settled 2.5 us later). ACC0's bias went
+  from 282 to 74 kOhm (l = 80, 2 us): the ss_cold case settles at 11.0 us (cmo
+  alone: 18.5 us; vcm with the faster ACC0: 15.25 us). Noise at ff_hot 13.94
+  nV/rtHz (was 13.53; ACC0's resistors 1.75 of it, was 0.89). Shape on the
+  drawn stages before their redraw: 6 MHz 38.91/40.54/36.54 dB (tt, ss_cold,
+  ff_hot; was 37.94/39.03/36.33), 1 MHz 15.9/14.6/16.7 dB under it, 5 MHz
+  +1.4/+1.8/+1.1 dB, 7 MHz -1.7/-1.9/-1.5 dB, 11 MHz -8.3/-8.8/-7.6 dB
+  (bench ac). The interferer rows at -4 dB SIR: 0.28-0.85 deg at the three
+  corners (bench interferer); the 1 MHz interferer's tone 31.6 mV at tt.
+- **11 MHz is 8 dB under 6 MHz, not 15.** Each stage is a second-order
+  band-pass of low Q (the resonance's conductance is the pair's (1 - L) G
+  plus XRD), and two of them cannot fall 15 dB at 11/6 of the centre while
+  keeping 5 and 7 MHz within 1.5 dB (7 MHz already reads -1.5 to -1.9 dB). The
+  upper interferer costs tone, not phase: at tt the phase error stays under 10
+  deg down to SIR -18 to -20 dB above, -16 dB below (`make interferer`).
+  Listed as an aim not met.
+- **Slow states left after fast-settle at ss_cold** (chain bench, diagnostic
+  runs saving the blocks' DC and 6 MHz levels in 4 us windows):
+  (1) vcm_ed charges ACC2's two 15 pF nodes through the fast-settle switches
+  from a 2 uA source, so it reaches 0.72 V only ~20 us after pon, and the
+  detector's gates and hold nodes follow (gp 438 to 689 mV between 5 and
+  29 us); (2) with a large input (code 00, 126 mV) NAUTA1's rail and vcm1 move
+  by ~100 mV once fast-settle lets the full signal in, and settle through the
+  replica-bias loop (input common mode -> rail -> replica -> ACC0's resistor ->
+  input common mode; loop gain ~0.8), about five of ACC0's time constants.
+  Settle of code 00 at 126 mV, 7 MHz, ss_cold: 19.0 us (chain bench; the
+  review's whole-macro run of the old chain: 22.75 us); ff_hot 10.75 us.
+  Folding ACC2 into the detector's own coupling (design review G6: the
+  detector's bias node vb fed from vcm_ed instead of from the inputs, ACC2
+  removed; trial on patched netlists, not drawn) gave 7.5 us for the 4 mV case
+  at ss_cold (11.0 with ACC2) but left code 00 at 126 mV at 19.0 us.
 
 ## Detector, followers, bias
 
