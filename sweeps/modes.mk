@@ -13,8 +13,9 @@
 #   the fourteen take about an hour on 6 cores (MODES_PAR cases at a time, two
 #   corners each).
 #   Then the range ends on the chain (design review G2, G5): each gain code at the
-#   bottom and the top of its input range (MODES_ENDS, from the datasheet's range
-#   table), at 5 and 7 MHz, at ss_cold and ff_hot: 32 runs of the chain bench
+#   bottom and the top of its input range (MODES_ENDS: the bottom the lowest of the
+#   three corners in make ranges, the top the range table's upper end, where the model's
+#   tables end), at 5 and 7 MHz, at ss_cold and ff_hot: 32 runs of the chain bench
 #   interferer without an interferer (IF chain, detector and followers on their real
 #   bias; en, pon and fs from bench sources timed as the sequencer times them),
 #   about 3 minutes of one core each; sweeps/settle_margin.py holds each run's
@@ -36,7 +37,7 @@ MODES_CASES := ramp:modes:tramp=10u late:modes:tib=11u absent:modes_absent:tib=1
                small5:modes:amp=1m,fc=5meg small7:modes:amp=1m,fc=7meg \
                top00:modes:amp=126m,fc=7meg,g1v=0,g0v=0 low11:modes:amp=0.16m,fc=7meg
 # range ends on the chain: code:g1v:g0v:bottom,top (carrier peak, differential)
-MODES_ENDS := 11:1:1:0.16m,100m 10:1:0:0.32m,126m 01:0:1:0.2m,126m 00:0:0:0.4m,126m
+MODES_ENDS := 11:1:1:0.16m,100m 10:1:0:0.32m,126m 01:0:1:0.16m,126m 00:0:0:0.32m,126m
 
 .PHONY: modes
 modes: layout
