@@ -17,7 +17,9 @@
 #   make plots      the runs of the datasheet's plots, then doc/plots.py: doc/drosq_*.png
 #                   (not the layouts), outside CI (sweeps/plots.mk; results in sweeps/)
 #   make ranges     each gain code's input range from the model, with the transistor
-#                   chain at its two ends, at tt, outside CI (sweeps/ranges.mk)
+#                   chain at its two ends, at tt, ss_cold and ff_hot, outside CI (sweeps/ranges.mk)
+#   make ringdown   the stage bench's loop gain over 0.1-30 MHz and ring-down on copies
+#                   with a stage's Inv5 wider, outside CI (sweeps/ringdown.mk)
 
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
@@ -43,7 +45,7 @@ export TMPDIR := /tmp
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes plots interferer clean
+.PHONY: all seq layout extract test pytest signoff demo seq-test seq-figures crossings modes plots interferer ringdown clean
 all: seq layout extract
 seq: $(SEQ)/drosq_seq.spice
 
@@ -168,7 +170,7 @@ $(SEQ)/tb_drosq_seq.vvp: rtl/drosq_seq.sv tests/seq/tb_drosq_seq.sv
 	  tests/seq/tb_drosq_seq.sv rtl/drosq_seq.sv $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
 
 # Runs kept out of CI, with recorded results (sweeps/).
-crossings modes plots interferer: all
+crossings modes plots interferer ringdown: all
 	$(MAKE) -C sweeps $@
 
 # Each gain code's input range from the model, with its transistor check (sweeps/ranges.mk).

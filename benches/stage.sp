@@ -1,26 +1,68 @@
-* DROSQ Nauta stages at their own operating point: common-mode gain, loop gain, offset, swing
+* DROSQ Nauta stages at their own operating point: common-mode gain, loop gain over 0.1-30 MHz,
+* ring-down after fast-settle, offset, swing
 * Each stage sits in the chain that loads it, on the real drosq_bias: ACC0 -> NAUTA1 -> ACC1
 * -> NAUTA2 -> ACC2 -> detector and output followers (2 pF a side), estimated wire loads as
-* in spice/drosq.spice; source 2 kOhm + 1 pF per side; top gain code; fs low (running).
-* Nothing acts on the chain: no trim, no DC correction, no ideal element between blocks.
-* The operating point is the one the macro's own bias and couplings give each stage, with
-* its own mismatch (the sign-off tool's fixed-seed samples). The AC test sources below are
-* zero at DC and zero in every run that does not use them.
+* in spice/drosq.spice; source 2 kOhm + 1 pF per side; top gain code; fs low (running) in
+* every run but the ring-down. Nothing acts on the chain: no trim, no DC correction, no ideal
+* element between blocks. The operating point is the one the macro's own bias and couplings
+* give each stage, with its own mismatch (the sign-off tool's fixed-seed samples). The test
+* sources below are zero at DC and zero in every run that does not use them.
 * Prints, per stage (1: NAUTA1, 2: NAUTA2), and the worse of the two under the plain name:
 *   outsplit1_mv, outsplit2_mv: differential DC at the stage's outputs (signed)
 *   dcgain1_db, dcgain2_db: differential gain at 10 Hz, output over input at the stage's
 *       pins (a differential test current into the coupled input nodes)
 *   offset1_mv, offset2_mv: input-referred offset, outsplit / differential gain at 10 Hz
 *       (the differential DC at the input pins themselves is nil: ACC ties both to vcm)
-*   loop_gain1_100k, loop_gain2_100k: (Ycm - Ydm)/(Ycm + Ydm), real parts of the output
-*       admittances at 100 kHz from AC currents injected at the outputs, one stage at a time
-*   loop_gain1, loop_gain2, loop_gain: the same formula, the largest of its readings at
-*       100 kHz, 300 kHz and 1 MHz. The cross-coupled pair is AC-coupled (corner 10-20 kHz),
-*       so 100 kHz may sit on the skirt of the corner and read a little low; the larger
-*       reading is the mid-band loop gain, and the figure never reads below the 100 kHz one.
-*       Guard (design review R5): a stage whose Ydm <= 0 reads at least 1; a stage whose
-*       outputs sit more than 20 mV apart (latched), or within 0.1 V of vss or of its own
-*       rail (stuck), reads at least 1. Healthy stages here sit within a few mV.
+*   loop_gain1, loop_gain2, loop_gain: L = (Ycm - Ydm)/(Ycm + Ydm), real parts of the
+*       stage's output admittances from AC currents injected at its outputs (DM, then CM),
+*       one stage at a time, at 26 points from 95 kHz to 30 MHz, 10 a decade with 6 MHz
+*       among them (four swept AC runs); the figure is the largest reading. The pair
+*       (Inv4/Inv5) is AC-coupled through XC4/XC5 and held through XR4/XR5, so it
+*       regenerates only above that corner: with the pair's time constant near 1 us its L
+*       rises through 0.1-3 MHz and is largest at 10-20 MHz (NAUTA1) or flat from 10 MHz to
+*       past 30 MHz (NAUTA2; 0.0005 more at 70 MHz, tt), and a reading at 1 MHz and below
+*       misses it (design review G10; the bench read 100 kHz, 300 kHz and 1 MHz before).
+*       Guards: a Re(Ydm) <= 0 at any point reads at least 1 there (design review R5); a
+*       stage whose outputs sit more than 20 mV apart (latched), or within 0.1 V of vss or of
+*       its own rail (stuck), reads at least 1; a stage that rings up after fast-settle
+*       (ring_ratio >= 1, below) reads at least 1. Healthy stages here sit within a few mV.
+*       No loop_gain is printed (so the row fails) if the sweep does not hold 6 MHz.
+*   loop_gain1_mhz, loop_gain2_mhz: the frequency at which that largest L was read
+*   loop_gain1_6m, loop_gain2_6m: L at 6 MHz (the IF), with the Ydm guard
+*   ydm1_min_us, ydm2_min_us: the least Re(Ydm) over the sweep (< 0: the pair wins there)
+*   ring_ratio1, ring_ratio2, ring_ratio: ring-down after fast-settle, one 2.02 us transient
+*       (tone off): fs falls at 20 ns through a 1 ns edge from its 1 kOhm source (fs_b rises
+*       with it), and a differential current kick into each stage's outputs starts with it
+*       (10 fC into NAUTA1, 1 fC into NAUTA2: about 6 mV at NAUTA1's outputs, 30 mV at
+*       NAUTA2's with NAUTA1's kick amplified). Ratio: the late envelope over the early one.
+*       Early: the largest excursion of the stage's differential output from its value at
+*       15 ns, over 20-60 ns (the kick's size, before a stage that regenerates has grown far;
+*       a stage far past L = 1 grows about 3x in 40 ns). Late: the largest deviation from
+*       the window's own straight-line fit (which takes out the couplings' slow settling
+*       after fs) over 1.52-2.02 us. A stage that rings up (ratio >= 1) reads loop_gain at
+*       least 1. NAUTA2's outputs also carry NAUTA1's ringing, amplified: NAUTA2's ratio
+*       counts only when its late envelope exceeds twice its largest gain (stage2_peak_db)
+*       times the late envelope at its inputs (a NAUTA2 that oscillates by itself puts only
+*       about 0.4% of its swing back there); a NAUTA1 that rings up makes the row read at
+*       least 1 through loop_gain1. With the pair resistors at l = 110 and 250 a stage rings
+*       at 2-4 MHz, where Im(Ydm) crosses zero (NAUTA2's gain peaks at 2.4-3 MHz, and the
+*       widened copies below read their largest L at 1.9-3.8 MHz); a stage at L ~ 0.87 is
+*       overdamped and decays to nothing within 1 us. Ratios with NAUTA1's Inv5 widened
+*       (extracted stages, nominal, tt; make -C sweeps ringdown): L 0.86 (Inv5 as drawn)
+*       2e-8, L 0.90 (+12%) 3e-7, L 0.98 (+30%) 0.03, L 1.005 (+35%) 1.7, L 1.04 (+40%) 15,
+*       L 1.11 (+50%) 24, L 1.44 (+100%, at its limit within 0.1 us) 13.
+*   ring_early1_uv, ring_early2_uv, ring_late1_uv, ring_late2_uv: the two envelopes
+*   ring_driven2_uv: the drive bound above; stage2_peak_db, stage2_peak_mhz: NAUTA2's largest
+*       differential gain over the loop-gain sweep's points and where (test current into
+*       its coupled input nodes)
+*   Cost: about the same as the bench before, 12-16 s of one core a run. Eight AC analyses
+*       (each with its operating point) where there were fifteen: four swept loop-gain runs
+*       and one swept gain run replace twelve single-point ones; the ring-down adds 238 time
+*       points to the compression run's 3,209. Measured with ngspice's rusage (elapsed
+*       time; this build prints no CPU line) in three pairs a corner, this bench and the
+*       one before side by side on a shared machine, extracted stages, mismatch sample 1:
+*       tt 13.6-14.2 s against 15.2-15.8 s, ss_cold 13.4-15.9 against 13.9-14.8, ff_hot
+*       11.8-14.7 against 13.4-15.0.
 *   cm_gain1_db, cm_gain2_db, cm_gain_db: output over input common mode at the stage's
 *       pins at 6 MHz, equal AC on both source EMFs
 *   swing1db1_mv, swing1db2_mv, swing1db_mv: differential peak output (6 MHz fundamental)
@@ -37,15 +79,24 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Vfs fs 0 0
-Vfsb fs_b 0 {vdd}
+* fast-settle, as the sequencer drives it (fs from a kit buf_4, fs_b from a kit inverter of
+* it): each through 1 kOhm, with the top's estimated 20 fF of wire; low (running) in every
+* run but the ring-down, which makes fs fall through a 1 ns edge (below)
+Vfs fsd 0 0
+Rfs fsd fs 1k
+Vfsb fsbd 0 {vdd}
+Rfsb fsbd fs_b 1k
+cw_fs fs 0 20f
+cw_fsb fs_b 0 20f
 
 * source: 2 kOhm + 1 pF per side; EMF 0.9 V DC, AC set per run, and the growing 6 MHz
-* tone of the compression run (zero at the operating point)
+* tone of the compression run (zero at the operating point; Vtone turns it off for the
+* ring-down run)
 Vsp esp bsp dc 0.9 ac 0
 Vsn esn bsn dc 0.9 ac 0
-Bsp bsp 0 V = 0.5*0.15m*exp(time/4.826u)*sin(2*pi*6meg*time)
-Bsn bsn 0 V = -0.5*0.15m*exp(time/4.826u)*sin(2*pi*6meg*time)
+Vtone tone 0 1
+Bsp bsp 0 V = v(tone)*0.5*0.15m*exp(time/4.826u)*sin(2*pi*6meg*time)
+Bsn bsn 0 V = -v(tone)*0.5*0.15m*exp(time/4.826u)*sin(2*pi*6meg*time)
 Rsp esp inp 2k
 Rsn esn inn 2k
 Csp inp 0 1p
@@ -84,7 +135,8 @@ cw_edn edn 0 10f
 cw_vcm1 vcm1 0 8f
 cw_vcm2 vcm2 0 8f
 cw_vcmed vcm_ed 0 10f
-* AC test currents (zero DC): into the outputs, and into the coupled input nodes
+* AC test currents (zero DC): into the outputs, and into the coupled input nodes; the
+* output ones also give the ring-down run's differential kick
 I1p 0 n1p dc 0 ac 0
 I1n 0 n1n dc 0 ac 0
 I2p 0 n2p dc 0 ac 0
@@ -143,6 +195,8 @@ let r1 = v(xn1.rail)
 let r2 = v(xn2.rail)
 set r1 = "$&r1"
 set r2 = "$&r2"
+let w = v(vdd)
+set vddv = "$&w"
 * --- differential gain at 10 Hz at the stage's pins, input-referred offset ------------
 alter Ia0p ac=1
 alter Ia0n ac=-1
@@ -166,58 +220,108 @@ let w = abs($d1)/$g1
 set of1 = "$&w"
 let w = abs($d2)/$g2
 set of2 = "$&w"
-* --- loop gain: output admittances, one stage at a time, DM then CM injection --------
-set lgm1 = 0
-set lgm2 = 0
-foreach fq 100k 300k 1meg
-  alter I1p ac=1
-  alter I1n ac=-1
-  ac lin 1 $fq $fq
-  let y = real(2/(v(n1p) - v(n1n)))
-  set yd1 = "$&y"
-  alter I1n ac=1
-  ac lin 1 $fq $fq
-  let y = real(2/(v(n1p) + v(n1n)))
-  set yc1 = "$&y"
-  alter I1p ac=0
-  alter I1n ac=0
-  alter I2p ac=1
-  alter I2n ac=-1
-  ac lin 1 $fq $fq
-  let y = real(2/(v(n2p) - v(n2n)))
-  set yd2 = "$&y"
-  alter I2n ac=1
-  ac lin 1 $fq $fq
-  let y = real(2/(v(n2p) + v(n2n)))
-  set yc2 = "$&y"
-  alter I2p ac=0
-  alter I2n ac=0
-  let a1 = ($yc1 - $yd1)/($yc1 + $yd1)
-  let a2 = ($yc2 - $yd2)/($yc2 + $yd2)
-* a pair that wins has a negative Ydm: never below 1 then
-  if $yd1 <= 0
-    if a1 < 1
-      let a1 = 1
-    end
+* --- loop gain over 0.1-30 MHz: output admittances, one stage at a time, DM then CM ------
+* 10 points a decade from 95.09 kHz to 30.07 MHz (26 points), so that 6 MHz is point 18
+alter I1p ac=1
+alter I1n ac=-1
+ac dec 10 95.0936k 30.072meg
+let yd = real(2/(v(n1p) - v(n1n)))
+set pd1 = $curplot
+alter I1n ac=1
+ac dec 10 95.0936k 30.072meg
+let yc = real(2/(v(n1p) + v(n1n)))
+set pc1 = $curplot
+alter I1p ac=0
+alter I1n ac=0
+alter I2p ac=1
+alter I2n ac=-1
+ac dec 10 95.0936k 30.072meg
+let yd = real(2/(v(n2p) - v(n2n)))
+set pd2 = $curplot
+alter I2n ac=1
+ac dec 10 95.0936k 30.072meg
+let yc = real(2/(v(n2p) + v(n2n)))
+set pc2 = $curplot
+alter I2p ac=0
+alter I2n ac=0
+* NAUTA2's differential gain over the same points (test current into its coupled input
+* nodes): its largest, the most by which it can amplify a ringing NAUTA1 (ring-down, below)
+alter Ia1p ac=1
+alter Ia1n ac=-1
+ac dec 10 95.0936k 30.072meg
+let h = abs((v(n2p) - v(n2n))/(v(a1p) - v(a1n)))
+let hm = h[0]
+let fh = real(frequency[0])
+let k = 1
+while k < length(h)
+  if h[k] > hm
+    let hm = h[k]
+    let fh = real(frequency[k])
   end
-  if $yd2 <= 0
-    if a2 < 1
-      let a2 = 1
-    end
-  end
-  if $fq = 100k
-    set l1k = "$&a1"
-    set l2k = "$&a2"
-  end
-  if a1 > $lgm1
-    set lgm1 = "$&a1"
-  end
-  if a2 > $lgm2
-    set lgm2 = "$&a2"
+  let k = k + 1
+end
+set g2m = "$&hm"
+let w = 20*log10(hm)
+set g2mdb = "$&w"
+let w = fh/1meg
+set g2mf = "$&w"
+alter Ia1p ac=0
+alter Ia1n ac=0
+let f = real(frequency)
+let i6 = 18
+set f6ok = 0
+if length(f) = 26
+  if abs(f[18]/6meg - 1) < 1e-3
+    set f6ok = 1
   end
 end
-let lg1 = $lgm1
-let lg2 = $lgm2
+let yd1 = {$pd1}.yd
+let yc1 = {$pc1}.yc
+let yd2 = {$pd2}.yd
+let yc2 = {$pc2}.yc
+let l1 = (yc1 - yd1)/(yc1 + yd1)
+let l2 = (yc2 - yd2)/(yc2 + yd2)
+* a pair that wins has a negative Ydm: never below 1 there, at every point
+let l1 = l1 + (yd1 le 0)*((l1 lt 1)*(1 - l1))
+let l2 = l2 + (yd2 le 0)*((l2 lt 1)*(1 - l2))
+let lm1 = l1[0]
+let fm1 = f[0]
+let lm2 = l2[0]
+let fm2 = f[0]
+let ym1 = yd1[0]
+let ym2 = yd2[0]
+let k = 1
+while k < length(f)
+  if l1[k] > lm1
+    let lm1 = l1[k]
+    let fm1 = f[k]
+  end
+  if l2[k] > lm2
+    let lm2 = l2[k]
+    let fm2 = f[k]
+  end
+  if yd1[k] < ym1
+    let ym1 = yd1[k]
+  end
+  if yd2[k] < ym2
+    let ym2 = yd2[k]
+  end
+  let k = k + 1
+end
+let w = l1[i6]
+set l16 = "$&w"
+let w = l2[i6]
+set l26 = "$&w"
+let w = fm1/1meg
+set fm1 = "$&w"
+let w = fm2/1meg
+set fm2 = "$&w"
+let w = 1e6*ym1
+set ym1 = "$&w"
+let w = 1e6*ym2
+set ym2 = "$&w"
+let lg1 = lm1
+let lg2 = lm2
 if $bad1 = 1
   if lg1 < 1
     let lg1 = 1
@@ -304,6 +408,88 @@ while k < ncy
 end
 let sr1 = abs($d1)/(sw1/2)
 let sr2 = abs($d2)/(sw2/2)
+let w = sw1
+if sw2 < sw1
+  let w = sw2
+end
+set swm = "$&w"
+set sw1 = "$&sw1"
+set sw2 = "$&sw2"
+let w = op1 + op2
+set swo = "$&w"
+let w = db(ga0)
+set st1 = "$&w"
+let w = db(gb0)
+set st2 = "$&w"
+let w = sr1
+if sr2 > sr1
+  let w = sr2
+end
+set srm = "$&w"
+set sr1 = "$&sr1"
+set sr2 = "$&sr2"
+* --- ring-down after fast-settle: fs falls, a small differential kick, early and late ---
+* fs falls at 20 ns through a 1 ns edge (fs_b rises with it), each through its 1 kOhm, and
+* with it a differential current pulse goes into each stage's outputs (10 fC into NAUTA1,
+* 1 fC into NAUTA2); the tone is off. Early: the largest excursion of each
+* stage's differential output from its value at 15 ns, over 20-60 ns (the kick's size,
+* before a stage that regenerates can grow far). Late: the largest deviation from the
+* window's own straight-line fit (which takes out the slow settling of the couplings after
+* fs) over 1.52-2.02 us, 1.5 us after the kick. 5 ns points.
+alter Vtone dc=0
+alter @Vfs[pulse] = [ $vddv 0 20n 1n 1n 1 2 ]
+alter @Vfsb[pulse] = [ 0 $vddv 20n 1n 1n 1 2 ]
+alter @I1p[pulse] = [ 0 1u 20n 2n 2n 8n 1 ]
+alter @I1n[pulse] = [ 0 -1u 20n 2n 2n 8n 1 ]
+alter @I2p[pulse] = [ 0 0.1u 20n 2n 2n 8n 1 ]
+alter @I2n[pulse] = [ 0 -0.1u 20n 2n 2n 8n 1 ]
+tran 5n 2.02u 0 10n
+linearize v(n1p) v(n1n) v(n2p) v(n2n) v(a1p) v(a1n)
+let u1 = v(n1p) - v(n1n)
+let u2 = v(n2p) - v(n2n)
+let ua = v(a1p) - v(a1n)
+let ee1 = maximum(abs(u1[4,12] - u1[3]))
+let ee2 = maximum(abs(u2[4,12] - u2[3]))
+let tw = time[304,404]
+let tm = mean(tw)
+let x = u1[304,404]
+let xm = mean(x)
+let s = mean((tw - tm)*(x - xm))/mean((tw - tm)^2)
+let el1 = maximum(abs(x - xm - s*(tw - tm)))
+let x = u2[304,404]
+let xm = mean(x)
+let s = mean((tw - tm)*(x - xm))/mean((tw - tm)^2)
+let el2 = maximum(abs(x - xm - s*(tw - tm)))
+let x = ua[304,404]
+let xm = mean(x)
+let s = mean((tw - tm)*(x - xm))/mean((tw - tm)^2)
+let ela = maximum(abs(x - xm - s*(tw - tm)))
+let rr1 = el1/(ee1 + 1e-15)
+let rr2 = el2/(ee2 + 1e-15)
+let re1 = 1e6*ee1
+let re2 = 1e6*ee2
+let rl1 = 1e6*el1
+let rl2 = 1e6*el2
+* the most that NAUTA1's late ringing can drive at NAUTA2's outputs: twice NAUTA2's largest
+* small-signal gain times the late envelope at its inputs (a1)
+let ed2 = 2*$g2m*ela
+* a stage that rings up reads at least 1. NAUTA2's outputs also carry NAUTA1's ringing,
+* amplified: NAUTA2's ring is its own only where its late envelope exceeds that drive
+* (a NAUTA2 that oscillates by itself puts only about 0.4% of its swing back on a1).
+let lg1 = $lg1
+let lg2 = $lg2
+if rr1 >= 1
+  if lg1 < 1
+    let lg1 = 1
+  end
+end
+if rr2 >= 1
+  if el2 > ed2
+    if lg2 < 1
+      let lg2 = 1
+    end
+  end
+end
 * --- figures -------------------------------------------------------------------------
 let w = $cm1
 if $cm2 > $cm1
@@ -312,41 +498,53 @@ end
 echo "cm_gain_db = $&w"
 echo "cm_gain1_db = $cm1"
 echo "cm_gain2_db = $cm2"
-let w = $lg1
-if $lg2 > $lg1
-  let w = $lg2
+if $f6ok = 1
+  let w = lg1
+  if lg2 > lg1
+    let w = lg2
+  end
+  echo "loop_gain = $&w"
+  echo "loop_gain1 = $&lg1"
+  echo "loop_gain2 = $&lg2"
+else
+  echo "stage bench: the loop-gain sweep does not hold 6 MHz as its point 18: no loop gain"
 end
-echo "loop_gain = $&w"
-echo "loop_gain1 = $lg1"
-echo "loop_gain2 = $lg2"
-echo "loop_gain1_100k = $l1k"
-echo "loop_gain2_100k = $l2k"
+echo "loop_gain1_mhz = $fm1"
+echo "loop_gain2_mhz = $fm2"
+echo "loop_gain1_6m = $l16"
+echo "loop_gain2_6m = $l26"
+echo "ydm1_min_us = $ym1"
+echo "ydm2_min_us = $ym2"
+let w = rr1
+if rr2 > rr1
+  let w = rr2
+end
+echo "ring_ratio = $&w"
+echo "ring_ratio1 = $&rr1"
+echo "ring_ratio2 = $&rr2"
+echo "ring_early1_uv = $&re1"
+echo "ring_early2_uv = $&re2"
+echo "ring_late1_uv = $&rl1"
+echo "ring_late2_uv = $&rl2"
+let w = 1e6*ed2
+echo "ring_driven2_uv = $&w"
+echo "stage2_peak_db = $g2mdb"
+echo "stage2_peak_mhz = $g2mf"
 echo "outsplit1_mv = $d1"
 echo "outsplit2_mv = $d2"
 echo "dcgain1_db = $gd1"
 echo "dcgain2_db = $gd2"
 echo "offset1_mv = $of1"
 echo "offset2_mv = $of2"
-let w = sw1
-if sw2 < sw1
-  let w = sw2
-end
-echo "swing1db_mv = $&w"
-echo "swing1db1_mv = $&sw1"
-echo "swing1db2_mv = $&sw2"
-let w = op1 + op2
-echo "swing_open = $&w"
-let w = db(ga0)
-echo "stage1_6m_db = $&w"
-let w = db(gb0)
-echo "stage2_6m_db = $&w"
-let w = sr1
-if sr2 > sr1
-  let w = sr2
-end
-echo "split_ratio = $&w"
-echo "split_ratio1 = $&sr1"
-echo "split_ratio2 = $&sr2"
+echo "swing1db_mv = $swm"
+echo "swing1db1_mv = $sw1"
+echo "swing1db2_mv = $sw2"
+echo "swing_open = $swo"
+echo "stage1_6m_db = $st1"
+echo "stage2_6m_db = $st2"
+echo "split_ratio = $srm"
+echo "split_ratio1 = $sr1"
+echo "split_ratio2 = $sr2"
 echo "rail1_v = $r1"
 echo "rail2_v = $r2"
 .endc
