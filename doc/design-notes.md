@@ -136,6 +136,32 @@ BENCH --corner CORNER` unless a note says otherwise.
 - **The stage bench slowed to about 45 s a sample.** Cause: the DC sweeps for
   swing1db_mv solved the whole chain with the servo at every point. Fix: the
   servos are off during the sweeps, which stop at 20 mV a side.
+- **The stability row stopped seeing the pair once its coupling moved up**
+  (design review G10). The stage bench read L only at 100 kHz, 300 kHz and
+  1 MHz. With the pair resistors cut to l = 110 (NAUTA1) and 250 (NAUTA2),
+  candidates for a band-pass IF (time constant about 1-1.4 us), L rises
+  through 0.1-3 MHz and is largest at 12-19 MHz in NAUTA1 and flat from 10 MHz
+  to past 30 MHz in NAUTA2: at ss_cold, 20 samples, extracted stages, the old
+  reading gave worst 0.857 where the largest L is 0.902. Fix: the bench reads
+  L at 26 points from 95 kHz to 30 MHz (6 MHz among them) with the Ydm guard
+  at each, and adds a ring-down after fast-settle (late over early envelope;
+  ratio >= 1 reads loop_gain at least 1). With the resistors as drawn the new
+  reading is higher too: worst 0.933 at ss_cold (sample 6, against 0.926),
+  mean 0.905, sigma 0.015 (the pair's L there also peaks at 12-15 MHz).
+  Open: NAUTA1 with Inv5 12% wider, the review's test case, reads 0.902 (tt)
+  and 0.918 (ss_cold) nominal and decays (ratio 3e-7, 2e-6); worst of 20
+  samples 0.930 and 0.951, so the locked row (0.95) misses it at ss_cold by
+  0.001 without reading 1 (`make -C sweeps ringdown`). 12% wider moves L by
+  about 5%: the pair's loop is the product of both halves, and the rail's
+  fixed current divides by width. The bench reads 1 and rings up from about
+  35% wider at tt (L 1.005, ratio 1.7); at ss_cold 30% wider reads 1.015 from
+  its real parts and still decays (ratio 0.61). With these resistors each
+  stage's resonance (Im Ydm = 0), where it would ring and where NAUTA2's gain
+  peaks, is at 2-4 MHz, below the IF. (These runs were on the candidate
+  resistors of the first band-pass trial, gate to the other output; the kept
+  circuit, to cmo at l = 30 and 55, reads at tt 0.861 for NAUTA1, largest at
+  15 MHz, 0.844 at 6 MHz, and 0.841 for NAUTA2, ring ratios under 2e-7; its
+  wider copies are in sweeps/ringdown-results.md.)
 
 ## Band-pass chain (design review G1, G2, G9)
 
