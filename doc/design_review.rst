@@ -4,7 +4,9 @@ DROSQ design review table
 Every finding of every review of DROSQ: the plan's review ("DROSQ design review
 of the plan", R1-R10), its second reading ("Cases from a second review of the
 plan", S1-S2), and the review of the first landing ("Review of the first
-landing", D1-D7), and what the project's own runs found (P1-P2). Each row gives the failing case, its severity, the fix (or the
+landing", D1-D7), the review of the drawn core ("Review of the drawn core",
+G1-G12, the last five from the plan's revision 4), and what the project's own
+runs found (P1-P2). Each row gives the failing case, its severity, the fix (or the
 reason for none), the test or run that covers it, and its status with the run
 that gave the figure. Figures are from the schematic unless the row says
 extracted. Severity: S serious (a row fails or cannot be trusted), M moderate
@@ -249,6 +251,127 @@ stands in ``signoff/pending``.
        the routed sequencer with gated clocks, sweeps/modes-results.md,
        extracted stages and detector; 0.89 us, settle 18.25 us, on the
        earlier synthesised sequencer)
+   * - G1
+     - the chain peaks near 600 kHz: a CW interferer 5 MHz below the 6 MHz
+       signal at -4 dB SIR takes the tone from about 26 to 0.8 mV; phase
+       error 15 deg at tt (the chain bench interferer read 10.2 deg, tone
+       0.78 mV, settle 31.5 us on the old chain)
+     - S
+     - the chain as a band-pass on the IF: each stage's pair coupling held
+       at the outputs' common mode (cmo, ~300 kOhm a side across the
+       outputs) through ~28 kOhm (NAUTA1) and ~51 kOhm (NAUTA2), tau ~0.3 us:
+       the pair's phase lead makes it look inductive near the IF (design
+       notes, band-pass chain, three trials)
+     - project rows interferer_function and interferer_phase (bench
+       interferer: chain, detector and followers on the real bias, CW 5 MHz
+       below and above at -4 dB SIR, every corner); ``make interferer``
+       (SIR swept at tt, sweeps/interferer-results.md); bench ac prints the
+       gain at 1, 3, 5, 7 and 11 MHz
+     - closed for the rows, extracted stages: 0.08-0.85 deg at the three
+       corners; 1 MHz 15.4-17.3 dB under 6 MHz. Aims open (signoff/pending):
+       11 MHz 7-9 dB under 6 MHz (aim 15), 7 MHz 1.3-1.8 dB under it (aim
+       1.5)
+   * - G2
+     - large inputs overshoot and settle slowly: code 00 at 60 mV, ss_cold,
+       settles at 22.75 us and ready rises 3.6 us before it
+     - S
+     - the pair's slow state removed (0.3 us); ACC0's bias 282 to 74 kOhm
+       (2 us): its node was left off vcm by fast-settle at ss_cold. What is
+       left is traced (design notes): vcm_ed charges ACC2's nodes from 2 uA,
+       and at large inputs NAUTA1's replica-bias loop settles in ~5 of
+       ACC0's time constants
+     - ``make modes``: each code's range ends at 5 and 7 MHz, ss_cold and
+       ff_hot, on the chain (sweeps/settle_margin.py against the
+       sequencer's ready), two on the whole macro
+     - see sweeps/modes-results.md; the cases that miss the aims stand in
+       signoff/pending
+   * - G3
+     - the gain row has 0.33 dB at ff_hot and 0.07 dB at the fast, hot,
+       1.62 V crossing; the drawn stages cost 2.8-4 dB
+     - M
+     - the band-pass (+0.2 to +1.5 dB at 6 MHz); a two-row redraw of the
+       stages halved their output wiring (NAUTA1 250 to 115-121 fF) and
+       gave +0.5 dB, but its NAUTA1 extraction made the chain's transients
+       10-40 times costlier, so it is not kept (design notes)
+     - row gain at every corner; ``make crossings``
+     - open as an aim: 38.91 / 40.54 / 36.54 dB (tt, ss_cold, ff_hot;
+       bench ac, extracted one-row stages), 36.27 dB at the crossing; aim
+       37.5 and 37
+   * - G4
+     - the mismatch rows are met on the worst of 20 samples with the limit
+       close: NAUTA1's loop gain at ss_cold mean 0.879, sigma 0.023
+     - M
+     - mean, sigma and worst of each sampled row in the datasheet
+       (tools/rowstats.py on the CI run's values.csv); the stage bench now
+       reads L up to 30 MHz
+     - rows stability, cm_gain, psrr; tools/rowstats.py
+     - see the datasheet's mismatch table
+   * - G5
+     - ready's margin was run at 1 mV; the top code's range starts at
+       0.16 mV
+     - M
+     - run each code's bottom of range with G2's top
+     - ``make modes`` (range ends, and the whole macro at 0.16 mV, 7 MHz)
+     - see sweeps/modes-results.md
+   * - G6
+     - ACC2 and the detector's own 3 pF input coupling are two AC couplings
+       in a row
+     - m
+     - measured, not done: with ACC2 removed and the detector's bias node
+       fed from vcm_ed (patched netlists, not drawn) the 4 mV case at
+       ss_cold settled at 7.5 us (11.0 with ACC2) but code 00 at 126 mV
+       still at 19.0 us; doing it redraws the detector and changes every
+       chain bench and the model
+     - chain bench interferer (design notes, band-pass chain)
+     - open (signoff/pending)
+   * - G7
+     - the layout PNGs showed outlines only
+     - m
+     - layout/png.py draws the kit's KLayout colours, filled, with a device
+       panel below the whole cell
+     - doc/drosq_*_layout.png
+     - closed
+   * - G8
+     - the planted circuit faults stop working once their cells are drawn
+     - S
+     - belongs to the drawing of the rest of the macro (couplings,
+       followers, bias); the faults reach their rows today
+     - the fault check of signoff/drosq.toml
+     - open, with the drawing of the remaining blocks
+   * - G9
+     - the couplings alone cannot make the band-pass without spending gain
+     - S
+     - the pair's coupling is the lever (G1's fix); the couplings keep their
+       capacitors; ACC0's resistor shortened for settling, not shape
+     - bench ac (shape), bench noise (13.96 nV/rtHz at ff_hot, ACC0's
+       resistors 1.75 of it)
+     - closed
+   * - G10
+     - the stability row read L only at 0.1-1 MHz; with the pair near the
+       IF a sample that oscillates could read 0.5
+     - S
+     - L and the Ydm guard over 0.1-30 MHz (26 points, 6 MHz among them),
+       a ring-down after fast-settle per sample folded into loop_gain
+     - row stability (20 samples, three corners); ``make ringdown``
+       (sweeps/ringdown-results.md)
+     - closed for the bench. The review's case (Inv5 12% wider) moves L by
+       about 5% and reads 0.90-0.92, decaying: it is stable, so not caught;
+       the bench reads 1 and rings up from about 35% wider (design notes)
+   * - G11
+     - the top's ideal wire-load capacitors fail the macro's LVS
+     - M
+     - belongs to the macro's assembly
+     - the macro configuration's LVS
+     - open, with the assembly
+   * - G12
+     - counting ready later collides with the benches' clock windows
+     - M
+     - ready stays at 19.14 us: the slow states are removed or traced
+       instead (G2)
+     - rows clock_pulse_past_ready, idd_clock_pulse_past_ready;
+       ``make modes``
+     - closed as a decision; its condition (every case settled 2 us before
+       ready) is G2's
    * - P1
      - (found by the project's gain sweep, make plots) the chain peaks near
        600 kHz (48.6 dB at tt) and is 3 dB down at 2.5 MHz: the IF lies on
@@ -263,8 +386,9 @@ stands in ``signoff/pending``.
        with +-1 MHz drift is 5.5-5.8%). A flatter chain needs more rail
        current or smaller stage output capacitance, and was not attempted
      - ``make plots`` (sweeps/plots-results.md, doc/drosq_gain.png);
-       bench model (EVM with drift)
-     - open as a margin
+       bench model (EVM with drift); bench ac (gain at 1-11 MHz)
+     - closed by G1's band-pass: 1 MHz now 15.4-17.3 dB under 6 MHz, 7 MHz
+       1.3-1.8 dB under it (bench ac, extracted stages)
    * - P2
      - (found by the model bench) after start-up the chain's tone creeps
        for about 60 us: at tt 26.3 mV over 24.5-32.5 us, where the symbols
@@ -277,5 +401,7 @@ stands in ``signoff/pending``.
        traced (the cross-coupled pairs' AC coupling, 10-20 kHz corner, is
        the likely one)
      - bench model (tr_tone_early_mv against tr_tone_mv)
-     - open as a margin
+     - closed with G1's band-pass (the pair's 14 kHz state is gone): at tt
+       the tone over 24.5-32.5 us reads 28.33 mV against 28.62 settled
+       (-0.09 dB; bench model, tt)
 
