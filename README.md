@@ -6,9 +6,13 @@ transconductor stages and squares it in a subthreshold active common-drain
 detector, so that double-sideband 8-PSK sent with its carrier leaves as a
 250 kHz tone whose phase is the symbol. Squaring mixes each sideband with the
 carrier, so carrier phase, frequency offset and LO phase noise, common to all
-three lines, cancel. A SystemVerilog sequencer releases the bias, holds the AC
-couplings in fast-settle for a counted interval, and raises ready once the
-output has settled. The circuit is hand-written SPICE on the kit's
+three lines, cancel. Each stage's cross-coupled pair is AC-coupled with a
+time constant near 0.3 us and held at the outputs' own common mode, so that
+its phase lead makes it look inductive near the IF: the chain is a band-pass
+that gives the IF more gain than anything 5 MHz below it, and holds the
+detector against an interferer there. A SystemVerilog sequencer releases the
+bias, holds the AC couplings in fast-settle for a counted interval, and raises
+ready once the output has settled. The circuit is hand-written SPICE on the kit's
 nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po.
 
 ## Block diagram
@@ -139,15 +143,24 @@ else in the project imports it.
 - `make flow-figures`: the routed sequencer's slack at the slow and fast
   corners with the 5% derate, and its violations (the command bench flow).
 - `make ranges`: each gain code's input range from the model, with the
-  transistor chain at both ends, at tt (sweeps/ranges.mk), outside CI; writes
-  sweeps/ranges-results.md.
+  transistor chain at both ends, at tt, ss_cold and ff_hot (sweeps/ranges.mk),
+  outside CI; writes sweeps/ranges-results.md.
+- `make interferer`: the chain (bench interferer) beside a CW interferer
+  5 MHz below and above the signal, SIR from -4 to -24 dB at tt, and the SIR
+  down to which the phase error stays within 10 degrees (sweeps/interferer.mk,
+  sweeps/sir.py), outside CI; writes sweeps/interferer-results.md.
+- `make ringdown`: the stage bench (loop gain over 0.1-30 MHz, ring-down
+  after fast-settle) on the project and on copies with a stage's Inv5 wider
+  (sweeps/ringdown.mk), outside CI; writes sweeps/ringdown-results.md.
 - `make crossings`: each block's shortest bench once at the crossings of the
   specification's ranges (sweeps/crossings.toml), outside CI; writes
   sweeps/crossings-results.md.
 - `make modes`: the whole macro through a supply ramp with en high, a late and
-  an absent reference, and at a small input at both carrier offsets, at
-  ss_cold and ff_hot (sweeps/modes.toml), outside CI; writes
-  sweeps/modes-results.md.
+  an absent reference, at a small input at both carrier offsets, with code 00
+  at the top of its range and the top code at the bottom of its range, at
+  ss_cold and ff_hot (sweeps/modes.toml); then each gain code at both ends of
+  its input range at 5 and 7 MHz on the chain, held against the sequencer's
+  ready (sweeps/settle_margin.py); outside CI; writes sweeps/modes-results.md.
 - `make plots`: the runs of the datasheet's plots (the IF chain's gain against
   frequency at three corners, about 30 s; the whole macro's symbols run at tt,
   about 30 minutes; one core each, side by side), then `doc/plots.py`, which
@@ -166,10 +179,12 @@ plain ngspice decks; `layout/` the Magic Tcl of the drawn blocks; `model/` the
 Python model of the signal path (`drosq_model.py`), its command bench
 (`bench.py`, `decks.py`), the EVM measurement (`evm.py`) and the phase and
 settling measurement (`phase.py`); `tools/` the gate-netlist-to-SPICE writer,
-the finger merger of the extractions and the wiring capacitance of a net by
-neighbour in an extraction (`netcap.py`); `tests/` pytest, the sequencer's
+the finger merger of the extractions, the wiring capacitance of a net by
+neighbour in an extraction (`netcap.py`) and the mean, sigma and worst of each
+sampled row (`rowstats.py`); `tests/` pytest, the sequencer's
 Icarus bench and the planted faults (`tests/faults/`); `signoff/` the
 configurations, the locked limits copy and `pending`; `sweeps/` the runs kept
-out of CI and their recorded results; `doc/` the datasheet, the design notes,
+out of CI, their recorded results and their readers (`sir.py`,
+`settle_margin.py`, `ringdown.py`, `ranges.py`); `doc/` the datasheet, the design notes,
 the review table (`doc/design_review.rst`), the layout plots and the
 datasheet's plots with their generator (`doc/plots.py`).
