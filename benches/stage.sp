@@ -18,10 +18,11 @@
 *       one stage at a time, at 26 points from 95 kHz to 30 MHz, 10 a decade with 6 MHz
 *       among them (four swept AC runs); the figure is the largest reading. The pair
 *       (Inv4/Inv5) is AC-coupled through XC4/XC5 and held through XR4/XR5, so it
-*       regenerates only above that corner: with the pair's time constant near 1 us its L
-*       rises through 0.1-3 MHz and is largest at 10-20 MHz (NAUTA1) or flat from 10 MHz to
-*       past 30 MHz (NAUTA2; 0.0005 more at 70 MHz, tt), and a reading at 1 MHz and below
-*       misses it (design review G10; the bench read 100 kHz, 300 kHz and 1 MHz before).
+*       regenerates only above that corner: with the pair's time constant near 0.3 us its L
+*       rises through 0.1-3 MHz and is largest at 10-20 MHz (NAUTA1: 0.861 at 15 MHz, 0.844 at
+*       6 MHz, tt) or flat from 10 MHz to past 30 MHz (NAUTA2: 0.841 at 30 MHz, tt), and a
+*       reading at 1 MHz and below misses it (design review G10; the bench read 100 kHz,
+*       300 kHz and 1 MHz before, where L now reads below zero).
 *       Guards: a Re(Ydm) <= 0 at any point reads at least 1 there (design review R5); a
 *       stage whose outputs sit more than 20 mV apart (latched), or within 0.1 V of vss or of
 *       its own rail (stuck), reads at least 1; a stage that rings up after fast-settle
@@ -44,18 +45,19 @@
 *       counts only when its late envelope exceeds twice its largest gain (stage2_peak_db)
 *       times the late envelope at its inputs (a NAUTA2 that oscillates by itself puts only
 *       about 0.4% of its swing back there); a NAUTA1 that rings up makes the row read at
-*       least 1 through loop_gain1. With the pair resistors at l = 110 and 250 a stage rings
-*       at 2-4 MHz, where Im(Ydm) crosses zero (NAUTA2's gain peaks at 2.4-3 MHz, and the
-*       widened copies below read their largest L at 1.9-3.8 MHz); a stage at L ~ 0.87 is
-*       overdamped and decays to nothing within 1 us. Ratios with NAUTA1's Inv5 widened
-*       (extracted stages, nominal, tt; make -C sweeps ringdown): L 0.86 (Inv5 as drawn)
-*       2e-8, L 0.90 (+12%) 3e-7, L 0.98 (+30%) 0.03, L 1.005 (+35%) 1.7, L 1.04 (+40%) 15,
-*       L 1.11 (+50%) 24, L 1.44 (+100%, at its limit within 0.1 us) 13.
+*       least 1 through loop_gain1. A stage rings near where Im(Ydm) crosses zero, 3.5-4.5
+*       MHz with the pair resistors as drawn (NAUTA2's gain peaks at 3.8 MHz, tt); a stage at
+*       L ~ 0.86 is overdamped and decays to nothing within 1 us. Ratios with NAUTA1's Inv5
+*       widened (extracted stages, nominal, tt; make -C sweeps ringdown,
+*       sweeps/ringdown-results.md): L 0.861 (Inv5 as drawn) 5e-8, L 0.904 (+12%) 6e-7,
+*       L 0.978 (+30%) 0.018, L 0.997 (+35%) 0.76, L 1.026 (+40%) 14, L 1.094 (+50%) 31,
+*       L 1.396 (+100%) 39; at ss_cold +35% reads 1.025 and rings up (12).
 *   ring_early1_uv, ring_early2_uv, ring_late1_uv, ring_late2_uv: the two envelopes
 *   ring_driven2_uv: the drive bound above; stage2_peak_db, stage2_peak_mhz: NAUTA2's largest
 *       differential gain over the loop-gain sweep's points and where (test current into
 *       its coupled input nodes)
-*   Cost: about the same as the bench before, 12-16 s of one core a run. Eight AC analyses
+*   Cost: about the same as the bench before, 12-16 s of one core a run (measured on the
+*       first band-pass candidate, pair resistors at l = 110 and 250). Eight AC analyses
 *       (each with its operating point) where there were fifteen: four swept loop-gain runs
 *       and one swept gain run replace twelve single-point ones; the ring-down adds 238 time
 *       points to the compression run's 3,209. Measured with ngspice's rusage (elapsed
