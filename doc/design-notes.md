@@ -219,9 +219,9 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   band-pass of low Q (the resonance's conductance is the pair's (1 - L) G
   plus XRD), and two of them cannot fall 15 dB at 11/6 of the centre while
   keeping 5 and 7 MHz within 1.5 dB (7 MHz already reads -1.5 to -1.9 dB). The
-  upper interferer costs tone, not phase: at tt the phase error stays under 10
-  deg down to SIR -18 to -20 dB above, -16 dB below (`make interferer`).
-  Listed as an aim not met.
+  upper interferer costs tone, not phase: at tt the phase error stays within
+  10 deg down to SIR -20 dB above and -18 dB below (`make interferer`,
+  sweeps/interferer-results.md). Listed as an aim not met.
 - **Slow states left after fast-settle at ss_cold** (chain bench, diagnostic
   runs saving the blocks' DC and 6 MHz levels in 4 us windows):
   (1) vcm_ed charges ACC2's two 15 pF nodes through the fast-settle switches
