@@ -237,6 +237,30 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   detector's bias node vb fed from vcm_ed instead of from the inputs, ACC2
   removed; trial on patched netlists, not drawn) gave 7.5 us for the 4 mV case
   at ss_cold (11.0 with ACC2) but left code 00 at 126 mV at 19.0 us.
+- **Range ends miss the settle aims (design review G2, G5), three attempts.**
+  `make modes` (sweeps/modes-results.md): 18 of 32 range-end runs on the
+  chain miss settle <= 16 us or ready >= 2 us after it, all at ss_cold or at
+  the bottom of the codes with NAUTA2 at -12 dB; the whole macro agrees:
+  code 00 at 126 mV, ss_cold, settles at 19.0 us with ready 0.14 us after it,
+  the top code at 0.16 mV at 20.5 us, 1.36 us after ready (the modes row
+  missed). Two mechanisms. (1) At the bottom of codes 10 and 00 the tone is
+  8-60 uV, and the outputs' differential DC still drifts by 0.1-0.3 mV over
+  the preamble as the detector's bias settles (main and replica gates follow
+  the common mode through different lags: 280 kOhm into 3 pF against the
+  replica tap's 500 kOhm into ~30 fF); a drift of 0.02 mV/us puts about the
+  tone's own size into a one-period fit, so the 1 dB window is left only at
+  26-31 us. (2) At the top of the range at ss_cold NAUTA1's rail and vcm1 move
+  by ~100 mV once fast-settle lets the full signal in and settle through the
+  replica-bias loop, and the outputs' DC rises to 1.22-1.28 V (over the
+  1.2 V window). Attempts: (a) the band-pass pair and ACC0 at 2 us (this
+  section): code 00 at 126 mV, ss_cold, from the review's 22.75 to 19.0 us;
+  (b) ACC2 folded into the detector (patched netlists): 4 mV at ss_cold from
+  11.0 to 7.5 us, code 00 at 126 mV unchanged, code 00 at 0.4 mV 20.75 us;
+  (c) vcm_ed's source at 6 uA instead of 2 (XP5, XN5 m = 6, XR5 l = 30;
+  chain bench, ss_cold, 7 MHz): code 00 at 0.32 mV 31 us (unchanged), at
+  126 mV 19.0 us (unchanged), the top code at 0.16 mV 16.25 us (16.5).
+  Not kept. Open: a replica tap whose lag matches the gates', and a
+  common-mode reference for NAUTA1's input that does not ride the rail.
 
 ## Detector, followers, bias
 
