@@ -14,11 +14,13 @@ misses says that too. A missing file, a line it can't read, or fewer than two
 SIR points for a frequency is an error (exit 1).
 """
 
-import csv
 import math
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from tools.rowstats import value_lines  # noqa: E402  (signoff's values.csv, read once)
 
 WHERE = re.compile(r"^(\S+) fint=(\S+) sir=(-?[0-9.]+)$")
 
@@ -29,30 +31,20 @@ class SirError(Exception):
 
 def read_points(path, row="interferer_phase"):
     """{(corner, fint): [(sir, phase error), ...] from the mildest (largest SIR) down}."""
-    path = Path(path)
-    if not path.is_file():
-        raise SirError(f"{path}: no such file")
     points = {}
-    with path.open(newline="") as f:
-        reader = csv.reader(f)
-        header = next(reader, None)
-        if header is None or header[:3] != ["row", "where", "value"]:
-            raise SirError(f"{path}: header {header}, wanted row,where,value,...")
-        for number, line in enumerate(reader, start=2):
-            if len(line) < 3:
-                raise SirError(f"{path}:{number}: too few fields")
-            if line[0] != row:
-                continue
-            match = WHERE.match(line[1])
-            if not match:
-                raise SirError(f"{path}:{number}: where {line[1]!r} names no fint and sir")
-            try:
-                sir, value = float(match.group(3)), float(line[2])
-            except ValueError:
-                raise SirError(f"{path}:{number}: unreadable number") from None
-            if not math.isfinite(value):
-                raise SirError(f"{path}:{number}: value is not finite")
-            points.setdefault((match.group(1), match.group(2)), []).append((sir, value))
+    for number, name, where, value in value_lines(path, SirError):
+        if name != row:
+            continue
+        match = WHERE.match(where)
+        if not match:
+            raise SirError(f"{path}:{number}: where {where!r} names no fint and sir")
+        try:
+            sir, x = float(match.group(3)), float(value)
+        except ValueError:
+            raise SirError(f"{path}:{number}: unreadable number") from None
+        if not math.isfinite(x):
+            raise SirError(f"{path}:{number}: value is not finite")
+        points.setdefault((match.group(1), match.group(2)), []).append((sir, x))
     if not points:
         raise SirError(f"{path}: no {row} lines")
     for key, pts in points.items():

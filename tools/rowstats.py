@@ -27,31 +27,39 @@ class StatsError(Exception):
     """values.csv can't give the statistics asked for."""
 
 
-def read_samples(path):
-    """{(row, corner): [values in sample order]} of every sample line of values.csv."""
+def value_lines(path, error=StatsError):
+    """(line number, row, where, value as text) of each line of signoff's values.csv.
+
+    A missing file, another header or a line of fewer than three fields raises
+    `error` (a caller's own exception class)."""
     path = Path(path)
     if not path.is_file():
-        raise StatsError(f"{path}: no such file")
-    samples = {}
+        raise error(f"{path}: no such file")
     with path.open(newline="") as f:
         reader = csv.reader(f)
         header = next(reader, None)
         if header is None or header[:3] != ["row", "where", "value"]:
-            raise StatsError(f"{path}: header {header}, wanted row,where,value,...")
+            raise error(f"{path}: header {header}, wanted row,where,value,...")
         for number, line in enumerate(reader, start=2):
             if len(line) < 3:
-                raise StatsError(f"{path}:{number}: too few fields: {line}")
-            row, where, value = line[:3]
-            match = SAMPLE.match(where)
-            if not match:
-                continue
-            try:
-                x = float(value)
-            except ValueError:
-                raise StatsError(f"{path}:{number}: value {value!r} is not a number") from None
-            if not math.isfinite(x):
-                raise StatsError(f"{path}:{number}: value {value!r} is not finite")
-            samples.setdefault((row, match.group(1)), []).append((int(match.group(2)), x))
+                raise error(f"{path}:{number}: too few fields: {line}")
+            yield number, line[0], line[1], line[2]
+
+
+def read_samples(path):
+    """{(row, corner): [values in sample order]} of every sample line of values.csv."""
+    samples = {}
+    for number, row, where, value in value_lines(path):
+        match = SAMPLE.match(where)
+        if not match:
+            continue
+        try:
+            x = float(value)
+        except ValueError:
+            raise StatsError(f"{path}:{number}: value {value!r} is not a number") from None
+        if not math.isfinite(x):
+            raise StatsError(f"{path}:{number}: value {value!r} is not finite")
+        samples.setdefault((row, match.group(1)), []).append((int(match.group(2)), x))
     return {key: [x for _, x in sorted(pairs)] for key, pairs in samples.items()}
 
 
