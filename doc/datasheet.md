@@ -6,7 +6,12 @@ pseudo-differential Nauta transconductor stages and squares it in a
 subthreshold active common-drain detector, so that double-sideband 8-PSK sent
 with its carrier leaves as a 250 kHz tone whose phase is the symbol. Carrier
 phase, frequency offset and LO phase noise, common to the carrier and both
-sidebands, cancel in the squaring. A sequencer (SystemVerilog, through the
+sidebands, cancel in the squaring. Each stage's cross-coupled pair is
+AC-coupled with a time constant near 0.3 us and held at the outputs' own
+common mode, so that its phase lead makes it look inductive near the IF: the
+chain is a band-pass peaking near 4.3 MHz, 15-17 dB down at 1 MHz, and the
+detector holds every symbol beside a CW interferer 5 MHz below or above the
+signal. A sequencer (SystemVerilog, through the
 kit's stock OpenROAD flow) releases the bias, holds the AC couplings in
 fast-settle for 3 us, and raises ready once the output has settled; then it
 stops the clock at the pin. It counts on kit clock gates, in ticks of four
@@ -132,28 +137,52 @@ bench ac, and the gain sweep of `make plots`, sweeps/plots-results.md):
 | 01 | 25.95 dB | 26.81 dB | 24.46 dB |
 | 00 | 19.91 dB | 20.53 dB | 18.49 dB |
 
-Input range of each code at tt: the lowest and highest carrier (differential
-peak EMF at 7 MHz, sidebands 6 dB below it) at which all eight symbols of the
-rows' stimulus decide within 10 degrees of their phases (the slicer's own
-margin is 22.5 degrees), from the model with its input-referred noise at eight
-fixed seeds, and checked on the transistor chain at both ends (`make ranges`,
-sweeps/ranges-results.md; model, with extracted transistor points; the
-transient runs carry no noise, so the low end's noise margin is the model's
-alone):
+Input range of each code at each corner: the lowest and highest carrier
+(differential peak EMF at 7 MHz, sidebands 6 dB below it) at which all eight
+symbols of the rows' stimulus decide within 10 degrees of their phases (the
+slicer's own margin is 22.5 degrees), from the model with its input-referred
+noise at eight fixed seeds, and checked on the transistor chain at both ends
+(`make ranges`, sweeps/ranges-results.md; model, with extracted transistor
+points; the transient runs carry no noise, so the low end's noise margin is
+the model's alone). "tables' end": the high end is the last carrier that the
+model's compression tables cover, not a failure; every high end here is one.
 
-| code | lowest carrier (model) | highest carrier (model) | transistors at the two ends |
-|---|---|---|---|
-| 11 | 0.16 mV | >= 100 mV (the model's tables end) | 0 wrong; worst error 0.10 / 0.34 deg |
-| 10 | 0.32 mV | >= 126 mV | 0 wrong; 0.07 / 0.20 deg |
-| 01 | 0.20 mV | >= 126 mV | 0 wrong; 1.73 / 0.41 deg |
-| 00 | 0.40 mV | >= 126 mV | 0 wrong; 1.85 / 0.20 deg |
+| code | tt | ss_cold | ff_hot | transistors at the ends (worst error, low / high) |
+|---|---|---|---|---|
+| 11 | 0.16 mV to >= 32 mV | 0.16 to >= 126 mV | 0.20 to >= 20 mV | 0 wrong; at most 0.17 / 0.58 deg |
+| 10 | 0.32 to >= 126 mV | 0.32 to >= 32 mV | 0.32 to >= 100 mV | 0 wrong; at most 0.16 / 0.14 deg |
+| 01 | 0.20 to >= 126 mV | 0.16 to >= 126 mV | 0.20 to >= 100 mV | 0 wrong; at most 2.73 / 0.63 deg |
+| 00 | 0.32 to >= 126 mV | 0.32 to >= 126 mV | 0.40 to >= 126 mV | 0 wrong; at most 3.12 / 0.34 deg |
 
-At the rows' 4 mV carrier and top code the chain runs deep into compression
-(NAUTA2's output about 0.3 V of carrier against a 1 dB swing near 0.1 V): the
-tone is set by the limiting, and a time-invariant compression turns all
-symbols alike, which the common rotation removes. Not characterised: the
-detector's and followers' own noise (not in the model's noise), the ranges at
-ss_cold and ff_hot, and a carrier above 126 mV.
+The transistor chain decided every symbol at 100 mV (code 11) and 126 mV
+(the others) too, at ss_cold and ff_hot (`make modes`, range ends, below).
+
+### Settling over the input range
+
+Each code at the bottom and the top of its range (bottoms the lowest of the
+three corners above; tops 100 mV for code 11, 126 mV for the others), at
+5 and 7 MHz, ss_cold and ff_hot, on the chain (bench interferer with no
+interferer; en, pon and fs from bench sources timed as the sequencer times
+them), against the sequencer's ready at 19.14 us from enable (`make modes`,
+sweeps/modes-results.md; extracted stages and detector). Aims (design review
+G2, G5): settle at most 16 us, ready at least 2 us after it, the outputs' DC
+within 0.4-1.2 V. 14 of 32 runs meet all three; at ff_hot every top-of-range
+run settles by 11.0 us.
+
+| case | ss_cold | ff_hot |
+|---|---|---|
+| code 11, 0.16 mV | 15.0 / 16.5 us (5 / 7 MHz) | 12.75 / 13.0 us |
+| code 10, 0.32 mV | 15.0 / 17.0 us | 12.75 us |
+| codes 01 (0.16 mV) and 00 (0.32 mV), NAUTA2 at -12 dB (tone 8-60 uV) | 26.25-31.25 us | 30.75-31.25 us |
+| code 11 at 100 mV | 19.0-19.25 us; outp 1.27-1.28 V | 10.75-11.0 us |
+| codes 10, 01, 00 at 126 mV | 18.75-22.75 us; outp 1.22-1.27 V | 10.5-11.0 us |
+
+On the whole macro (`make modes`, extracted): code 00 at 126 mV, 7 MHz,
+ss_cold settles at 19.0 us, ready 0.14 us after it; the top code at 0.16 mV,
+7 MHz, ss_cold at 20.5 us, ready 1.36 us before it (the modes row
+modes_ready_after_settle missed); at ff_hot both leave ready 6.1-8.4 us. The
+mechanisms and three attempts are in the design notes (band-pass chain); the
+aim stands in signoff/pending.
 
 ## Supply current
 
@@ -200,8 +229,9 @@ sweeps/plots-results.md; extracted, as each footnote says).
 ![gain against frequency](drosq_gain.png)
 
 Gain against frequency at the four codes (tt) and the top code at ss_cold and
-ff_hot. The chain peaks near 600 kHz and is 3 dB down at 2.5 MHz: the IF lies
-on the stages' roll-off, about 2 dB per MHz (design review table, P1).
+ff_hot. The chain is a band-pass: at tt it peaks at 40.8 dB near 4.3 MHz, 3 dB
+down at 2.7 and 6.6 MHz (ss_cold 2.6-6.1 MHz, ff_hot 2.9-7.2 MHz; the
+run's footnote names it).
 
 ![symbol phases](drosq_phases.png) ![start-up](drosq_startup.png)
 

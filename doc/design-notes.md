@@ -243,11 +243,11 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   the bottom of the codes with NAUTA2 at -12 dB; the whole macro agrees:
   code 00 at 126 mV, ss_cold, settles at 19.0 us with ready 0.14 us after it,
   the top code at 0.16 mV at 20.5 us, 1.36 us after ready (the modes row
-  missed). Two mechanisms. (1) At the bottom of codes 10 and 00 the tone is
+  missed). Two mechanisms. (1) At the bottom of codes 01 and 00 the tone is
   8-60 uV, and the outputs' differential DC still drifts by 0.1-0.3 mV over
-  the preamble as the detector's bias settles (main and replica gates follow
-  the common mode through different lags: 280 kOhm into 3 pF against the
-  replica tap's 500 kOhm into ~30 fF); a drift of 0.02 mV/us puts about the
+  the preamble as the detector's bias settles (the likely cause, not run
+  apart: main and replica gates follow the common mode through different
+  lags, 280 kOhm into 3 pF against the replica tap's 500 kOhm into ~30 fF); a drift of 0.02 mV/us puts about the
   tone's own size into a one-period fit, so the 1 dB window is left only at
   26-31 us. (2) At the top of the range at ss_cold NAUTA1's rail and vcm1 move
   by ~100 mV once fast-settle lets the full signal in and settle through the
