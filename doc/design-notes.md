@@ -237,6 +237,19 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   detector's bias node vb fed from vcm_ed instead of from the inputs, ACC2
   removed; trial on patched netlists, not drawn) gave 7.5 us for the 4 mV case
   at ss_cold (11.0 with ACC2) but left code 00 at 126 mV at 19.0 us.
+- **Loop gain, its spread and the 6 MHz gain (design review G4).** Over the
+  CI run's 20 samples the largest L (0.1-30 MHz) reads mean 0.875, sigma
+  0.0104 at ss_cold (0.860 and 0.0085 at tt): mean + 4 sigma 0.917, 0.033
+  under the 0.95 limit (tools/rowstats.py; the datasheet's mismatch table).
+  The band-pass did not change the devices, so the spread is the devices'
+  (the old reading's 0.023 at ss_cold took L at 100 kHz-1 MHz, on the
+  pair's corner). What the room is worth, by the hand relation DM gain =
+  gm1 / ((gm3 + go)(1 - L)), not run: the 0.033 up to the edge is about +2 dB
+  a stage at 6 MHz, where the stages are limited by their output capacitance
+  as much as by 1 - L, so less; a copy with NAUTA1's Inv5 12% wider reads L
+  0.904 nominal at tt (make ringdown), which puts the mean + 4 sigma near the
+  limit. Not taken: the gain row holds at 36.54 dB and the next drawn blocks
+  load the same outputs.
 - **Range ends miss the settle aims (design review G2, G5), three attempts.**
   `make modes` (sweeps/modes-results.md): 18 of 32 range-end runs on the
   chain miss settle <= 16 us or ready >= 2 us after it, all at ss_cold or at
