@@ -190,7 +190,11 @@ stands in ``signoff/pending``.
        minutes; a damped trapezoid (xmu) miscounted and was rejected. CI run
        of commit de5501a: 19.3, 17.7 and 27.4 min, `.ci/run` 31.2 min on 8
        cores (README); open at ff_hot (about 7.7 Newton iterations a point
-       against 5.3 at tt, cause not found) and for CI's 30 minutes
+       against 5.3 at tt, cause not found) and for CI's 30 minutes. With the
+       band-pass chain (G1; no change aimed at the run's cost) the CI run of
+       commit cdd0d5e took 7.3, 6.6 and 9.4 min and `.ci/run` 11.5 min on 8
+       cores: closed on 8 cores; why the chain costs ngspice so much less was
+       not traced. The 2-core run: README
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic

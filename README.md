@@ -49,68 +49,77 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its
 figure, limit, margin, worst corner and sample, and its source (model,
 schematic or extracted), the gain codes' input ranges, the pins, the supply
 current per block, the drawn blocks' areas and the main curves. The table
-below follows it: `.ci/run` in a fresh clone of commit de5501a (CI=true, an
-empty HOME; every configuration in signoff/ ended SIGNOFF PASS, and
-signoff/drosq.toml met 28 of 28 rows and caught 3 of 3 planted faults), with
-NAUTA1, NAUTA2 and the detector simulated from their extracted layouts, the
-bias, AC couplings, output followers and top from their schematics with
-estimated wire loads, and the sequencer's routed netlist as kit cells
-extracted from the kit's layouts. (signoff prints "met on the schematic" for a
-run in which any block is a schematic.) Worst over tt, ss_cold and ff_hot
-and, where a row has samples, over 20 fixed-seed mismatch samples at each.
+below follows it: `.ci/run` in a fresh clone of commit cdd0d5e (CI=true, an
+empty HOME, 8 cores; every configuration in signoff/ ended SIGNOFF PASS, and
+signoff/drosq.toml met 30 of 30 rows, the locked 28 and the two interferer
+rows, and caught 3 of 3 planted faults), with NAUTA1, NAUTA2 and the
+detector simulated from their extracted layouts, the bias, AC couplings,
+output followers and top from their schematics with estimated wire loads, and
+the sequencer's routed netlist as kit cells extracted from the kit's layouts.
+(signoff prints "met on the schematic" for a run in which any block is a
+schematic.) Worst over tt, ss_cold and ff_hot and, where a row has samples,
+over 20 fixed-seed mismatch samples at each.
 
 | row | worst figure | limit | source |
 |---|---|---|---|
 | function_tt, function | 0 wrong symbols at every corner | 0 | extracted |
-| phase_error | 0.182 deg (ss_cold) | <= 10 deg | extracted |
-| settle | 11.0 us (ss_cold, ff_hot) | <= 20 us | extracted |
-| ready_after_settle | 8.14 us (ff_hot) | >= 0 us | extracted |
-| gain | 36.33 dB (ff_hot), by 0.33 dB | >= 36 dB | extracted |
-| gain_steps | 5.89 to 6.28 dB | 5..7 dB | extracted |
-| noise | 13.53 nV/rtHz (ff_hot) | <= 15 | extracted |
-| psrr, psrr_stretch | 59.5 dB (ss_cold, sample 16) | >= 30 (stretch 40) dB | extracted |
-| cm_gain | -1.30 dB (ss_cold, sample 20) | <= 0 dB | extracted |
-| stability | 0.926 (ss_cold, sample 6) | <= 0.95 | extracted |
-| idd_active | 229.3 uA (tt) | <= 300 uA | extracted |
+| phase_error | 0.093 deg (ss_cold) | <= 10 deg | extracted |
+| settle | 11.0 us (tt, ss_cold) | <= 20 us | extracted |
+| ready_after_settle | 8.14 us (tt) | >= 0 us | extracted |
+| gain | 36.54 dB (ff_hot), by 0.54 dB | >= 36 dB | extracted |
+| gain_steps | 5.93 to 6.22 dB | 5..7 dB | extracted |
+| noise | 13.94 nV/rtHz (ff_hot) | <= 15 | extracted |
+| psrr, psrr_stretch | 57.4 dB (ss_cold, sample 14) | >= 30 (stretch 40) dB | extracted |
+| cm_gain | -1.05 dB (ss_cold, sample 9) | <= 0 dB | extracted |
+| stability | 0.898 (ss_cold, sample 17), read over 0.1-30 MHz | <= 0.95 | extracted |
+| idd_active | 229.2 uA (tt) | <= 300 uA | extracted |
 | idd_off | 0.027 uA (ff_hot), routed sequencer | <= 1 uA | extracted |
-| model_agreement | 0.31 dB (tt) | <= 1.5 dB | model against extracted |
-| model_evm | 5.80 % (ff_hot) | <= 12 % (stretch) | model |
+| model_agreement | 0.37 dB (tt) | <= 1.5 dB | model against extracted |
+| model_evm | 5.99 % (ss_cold) | <= 12 % (stretch) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 | RTL |
 | sequencer_setup, sequencer_hold | 6.60 ns, 0.121 ns | >= 0 ns | routed |
 | sequencer_route | 0 violations | 0 | routed |
 
-The project's own rows (stage_split, the detector's common-mode rejection,
-the output level and headroom, power-on and bias_ok, each drawn block alone,
-and the two clock-window guards of the whole-macro benches) are in the
-datasheet; all are met. Runs outside CI, recorded in sweeps/: the crossings
-(`make crossings`), the mode changes (`make modes`), each gain code's input
-range (`make ranges`) and the datasheet's plots (`make plots`).
+The project's own rows (the chain beside a CW interferer 5 MHz below and
+above the signal at -4 dB SIR: 0 wrong, 0.35 deg worst; stage_split, the
+detector's common-mode rejection, the output level and headroom, power-on
+and bias_ok, each drawn block alone, and the two clock-window guards of the
+whole-macro benches) are in the datasheet; all are met. Runs outside CI,
+recorded in sweeps/: the chain beside an interferer with SIR swept (`make
+interferer`: within 10 degrees down to -18 dB below and -20 dB above, at
+tt), the mode changes and each code's range ends (`make modes`: 18 of 32
+range-end runs miss the settle aims, see below), each gain code's input range
+at three corners (`make ranges`), the stage bench on copies with a wider Inv5
+(`make ringdown`), the crossings (`make crossings`, not run again on the
+band-pass chain) and the datasheet's plots (`make plots`).
 
 Planted faults (signoff's fault check applies each patch of tests/faults/ to a
 copy and requires a row to go from met to missed):
 
 | fault | slip | caught by |
 |---|---|---|
-| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (32.9 dB at ff_hot) |
+| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (32.86 dB at ff_hot) |
 | sf_well_to_vdd | output followers' n-wells to vdd instead of their sources | row out_dc_high (1.27 V at ss_cold) |
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
 | seq_fs_off_by_one | fast-settle counted one tick (four clock cycles) too long | row sequencer_bench |
 
-CI time (D2 in doc/design_review.rst, open). `.ci/run` of commit de5501a in a
-fresh clone on all 8 cores, alone on the machine: exit 0 after 31.2 min
-(1,873 s; spec check of signoff/drosq.toml 1,679 s, its faults 72 s), every
-configuration SIGNOFF PASS. The critical path is the whole-macro symbols run
-at ff_hot, 27.4 min (19.3 at tt, 17.7 at ss_cold; idd at ff_hot 21.2 min,
-started 5.5 min in, behind the stage bench's mismatch runs). The fifth
-attempt (design notes) brought it there from 38 min (commit dd702f5): the
-sequencer counts on gated clocks, the flow adds no port buffers and no clock
-tree, the symbols bench's PULSE clock covers only the sequence, the flow
-takes every core, and the block configurations run in the whole macro's
-last minutes. The 2-core figure, 89 min (5,366 s, every configuration
-SIGNOFF PASS, under the 120-minute cut), is of commit 2777cfb (`taskset -c
-0,1`), before these changes; not run again. The plan's aims, 20 minutes a
-corner (met at tt and ss_cold) and 30 minutes of CI, are not met.
+Not met (signoff/pending; design review table): each code's range ends at
+ss_cold settle later than the aim of 16 us (the bottoms of codes 01 and 00 at
+26-31 us, the tops at 18.75-22.75 us), and on the whole macro the top code at
+0.16 mV, ss_cold, settles 1.36 us after ready; the chain's gain at 11 MHz is
+7.6-8.8 dB under its 6 MHz gain (aim 15 dB); the gain margin on the drawn
+stages is 0.54 dB (aim 1.5 dB).
 
+CI time (D2 in doc/design_review.rst). `.ci/run` of commit cdd0d5e in a fresh
+clone on all 8 cores, alone on the machine: exit 0 after 11.5 min (687 s;
+spec check of signoff/drosq.toml 582 s, its faults 30 s), every
+configuration SIGNOFF PASS, within the 30-minute aim. The whole-macro symbols
+run took 7.3, 6.6 and 9.4 minutes (tt, ss_cold, ff_hot) against 19.3, 17.7
+and 27.4 on the chain before the band-pass (commit de5501a); at tt it took
+22,403 time points. The band-pass chain is what changed in the circuit; why
+it costs ngspice so much less was not traced. 2-CORE-LINE
+
+## Tools
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine

@@ -119,8 +119,9 @@ drawn blocks' configurations):
 | nauta1_gain: NAUTA1 alone at 6 MHz (drosq_nauta1) | 10.4-15.5 V/V | 11.15 V/V | 0.75 V/V | ff_hot (up to 13.45 at ss_cold) | extracted (block) |
 | nauta2_gain: NAUTA2 alone at 6 MHz (drosq_nauta2) | 8.9-12.7 V/V | 10.30 V/V | 1.40 V/V; 0.29 under the ceiling at ss_cold (12.41) | ff_hot | extracted (block) |
 
-With the signal on, the outputs sit at 1.185 V at ss_cold (bench symbols),
-15 mV under the output-level ceiling.
+With the signal on, the outputs sit at 1.186 V at ss_cold (bench symbols),
+14 mV under the output-level ceiling; at the top of each code's input range at
+ss_cold they reach 1.22-1.28 V (`make modes`, below).
 
 ### The chain's shape, interferers (design review G1)
 
@@ -244,7 +245,7 @@ sweeps/currents.sp):
 | chain total | 229.2 uA | 223.5 uA | 229.5 uA |
 
 The whole macro after ready, clock running (bench idd, extracted, CI run):
-229.3 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the
+229.2 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the
 chain. Power-down (en low, clock running, reference excluded): 0.027 uA at
 ff_hot.
 
@@ -252,8 +253,8 @@ ff_hot.
 
 | block | area | layout | checks |
 |---|---|---|---|
-| drosq_nauta1 | 60,241 um2 | layout/drosq_nauta1.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta1.toml) |
-| drosq_nauta2 | 36,608 um2 | layout/drosq_nauta2.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta2.toml) |
+| drosq_nauta1 | 60,407 um2 | layout/drosq_nauta1.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta1.toml) |
+| drosq_nauta2 | 36,743 um2 | layout/drosq_nauta2.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta2.toml) |
 | drosq_ed | 11,251 um2 | layout/drosq_ed.tcl | DRC 0, LVS match (signoff/drosq_ed.toml) |
 | drosq_seq | 50 x 50 um die (2,500 um2) | flow/ (OpenROAD, sky130hd) | routing DRC, antenna, unrouted: 0 (bench flow) |
 
@@ -297,33 +298,29 @@ into compression.
 ## Not met, open, not run
 
 Every row of the specification is met in the CI run named above. What is
-thin, open or not run (design review table, doc/design_review.rst):
+thin, open or not run (design review table, doc/design_review.rst;
+signoff/pending):
 
-- **CPU time (D2), open at ff_hot and for CI's 30 minutes.** In the CI run
-  named above (all 8 cores, about one run a core) the whole-macro symbols
-  run took 19.3, 17.7 and 27.4 minutes (tt, ss_cold, ff_hot) against the
-  plan's 20, and `.ci/run` took 31.2 minutes (1,873 s) against its 30-minute
-  aim (README). While the sequence runs, ff_hot needs about 7.7 Newton
-  iterations a time point against 5.3 at tt (0-8 us copies of the deck), for
-  a reason not found (design notes, five attempts).
-- **Gain margin (D3).** 0.33 dB at ff_hot, 0.07 dB at the fast, hot,
-  low-supply crossing (sweeps/crossings-results.md): the drawn stages cost
-  2.5 dB against their schematic.
-- **IF on the roll-off (P1).** Gain falls about 2 dB per MHz at the IF: at
-  7 MHz, the rows' +1 MHz offset, the top code gives 34.5 dB at ff_hot (the
-  gain row is at 6 MHz).
-- **Output level.** 1.187 V at ss_cold against the 1.2 V ceiling.
+- **Settling over the input range (G2, G5).** 18 of 32 range-end runs miss
+  the aims (settle at most 16 us, ready at least 2 us after it): the bottoms
+  of codes 01 and 00 at 26-31 us, the tops at ss_cold at 18.75-22.75 us with
+  the outputs at 1.22-1.28 V; on the whole macro the top code at 0.16 mV,
+  ss_cold, settles 1.36 us after ready (table above).
+- **The chain's shape.** 11 MHz is 7.6-8.8 dB under 6 MHz (aim 15 dB); 7 MHz
+  1.5-1.9 dB under it (aim 1.5).
+- **Gain margin (G3).** 0.54 dB at ff_hot and 36.27 dB at the fast, hot,
+  1.62 V crossing (aims 37.5 and 37 dB): the drawn stages' outputs carry
+  about 250 fF (NAUTA1) and 150 fF (NAUTA2) of wiring; a two-row redraw that
+  halved it was not kept (design notes).
 - **Hold slack.** 0.12 ns at the fast corner, near the flow's own 0.1 ns hold margin.
-- **Ready after a small input (D7).** At a 1 mV carrier at ff_hot and 7 MHz
-  ready rises 0.64 us after the output settles (settle 18.5 us, read in
-  0.25 us steps; `make modes` on the routed sequencer with gated clocks,
-  sweeps/modes-results.md, extracted; 0.89 us on the earlier synthesised
-  sequencer).
-- **Start-up creep (P2).** The tone rises 0.5 dB between 25 and 60 us after
-  enable (bench model); settle and ready are not moved by it.
-- **Not run:** mismatch samples of the whole macro (mismatch is run on the
-  chain benches: psrr, stage); the whole macro at the crossings (each block's
-  shortest bench ran there); the input ranges at ss_cold and ff_hot; the
-  detector's and followers' own noise in the model. **Not drawn:** the bias,
-  the AC couplings, the output followers and the top (no floor plan of the
-  whole macro).
+- **ACC2 and the detector's own coupling (G6)** are still two couplings in a
+  row: folding them was measured, not built.
+- **Not run on the band-pass chain:** `make modes`' supply ramp, late and
+  absent reference and 5 MHz small-input cases (last recorded on commit
+  7a09fc0); `make crossings` (the gain at the fast, hot, 1.62 V crossing above
+  is one bench at one crossing); a 2-core CI run (README). Not run at all:
+  mismatch samples of the whole macro (mismatch is run on the chain benches:
+  psrr, stage); the whole macro at the crossings; the detector's and
+  followers' own noise in the model. **Not drawn:** the bias, the AC
+  couplings, the output followers and the top (no floor plan of the whole
+  macro).
