@@ -123,6 +123,27 @@ BENCH --corner CORNER` unless a note says otherwise.
   time, could not take it. The one-row plan stays; the script of the two-row
   plan is not in the tree. Open (G3): gain at least 37.5 dB at every corner
   (36.54 dB at ff_hot on the one-row plan).
+
+  Output capacitance by neighbouring net, fF (tools/netcap.py on Magic's
+  extraction, build/extracted/drosq_nauta*.spice; "wiring" leaves out the
+  output's own coupling MIM plate, 428-439 fF in NAUTA1, 258-266 in NAUTA2):
+
+  | output | floor plan | vss | rail | other output | other gate | nw | inputs, segment gates | wiring |
+  |---|---|---|---|---|---|---|---|---|
+  | NAUTA1 outp | one row (kept) | 106.3 | 76.3 | 20.7 | 12.4 | 10.9 | 18.9 | 246.9 |
+  | NAUTA1 outp | two rows | 26.7 | 28.0 | 23.1 | 11.8 | 8.9 | 17.3 | 115.8 |
+  | NAUTA1 outn | one row (kept) | 111.6 | 75.1 | 20.7 | 13.6 | 12.7 | 20.4 | 256.8 |
+  | NAUTA1 outn | two rows | 24.2 | 34.1 | 23.1 | 10.1 | 9.5 | 19.5 | 120.6 |
+  | NAUTA2 outp | one row (kept) | 69.9 | 41.2 | 14.1 | 7.3 | 6.9 | 10.2 | 149.9 |
+  | NAUTA2 outp | two rows | 17.3 | 13.7 | 16.9 | 6.8 | 5.5 | 9.7 | 70.1 |
+  | NAUTA2 outn | one row (kept) | 73.6 | 40.5 | 14.1 | 8.2 | 8.2 | 11.2 | 157.3 |
+  | NAUTA2 outn | two rows | 15.4 | 18.5 | 16.9 | 5.5 | 6.3 | 10.9 | 73.6 |
+
+  (Both rows of each pair are of the netlists before the band-pass, pair
+  resistors at 2.1/3.2 MOhm: the one-row plan as committed then, the two-row
+  plan's first cut. The one-row plan as drawn now, with XRD1, XRD2 and the
+  short pair resistors, reads outp 250.6 fF of wiring in NAUTA1, 109.5 of it
+  to vss, and 154.4 fF in NAUTA2.)
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
