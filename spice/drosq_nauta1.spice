@@ -8,14 +8,15 @@
 *   cross-coupled through coupling caps (below). L = k gm5/(gm3+go) with k the gate divider
 *   (~0.95) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
 *   gm1/(gm3+k gm5+go): W3+W5 = 1.19 W1 puts it at -1.8 dB.
-* Measured in the chain at the stage's own operating point (stage bench, schematic):
-* loop gain 0.86 tt, 0.88 ss_cold, 0.84 ff_hot at 100 kHz (mid-band 0.87/0.89/0.86), worst
-* of 20 mismatch samples 0.92 (ss_cold); gain at 6 MHz 21.7 dB tt; DC differential gain
-* -1.7 dB; common-mode gain -1.8 dB (worst sample -1.44); 1 dB swing 111-133 mV differential.
-* The regeneration is AC-coupled: at DC each cross-coupled inverter sits on its own
-* output like Inv3/Inv6, so the stage's DC differential gain is its common-mode gain and
-* the devices' offset (tens of mV at the outputs with a DC-coupled pair, whose DC gain was
-* ~28 dB) stays at 1-2 mV; the pair cannot latch at DC. At 6 MHz nothing changes.
+* Measured in the chain at the stage's own operating point (stage bench, extracted stages,
+* nominal): loop gain, the largest over 0.1-30 MHz, 0.861 tt (at 15 MHz; 0.844 at 6 MHz),
+* 0.874 ss_cold; worst of 20 mismatch samples 0.898 (ss_cold, CI run); gain at 6 MHz
+* 20.9 dB tt; DC differential gain +4.3 dB; common-mode gain -1.8 dB; 1 dB swing 102-107 mV
+* differential (tt, ss_cold).
+* The regeneration is AC-coupled (below): at DC each cross-coupled inverter's gate sits at
+* the outputs' common mode, so the pair cannot latch at DC and the devices' offset (tens of
+* mV at the outputs with a DC-coupled pair, whose DC gain was ~28 dB) reaches the outputs
+* at the stage's DC gain of +4.3 dB, a few mV.
 * Common-mode gain and the rail: the rail is a common-mode node. Undecoupled, it removes
 * the PMOS share of every inverter's transconductance from the CM response, so the CM gain
 * follows each inverter's PMOS/NMOS balance, which in weak inversion moves ~1.5 % per mV

@@ -9,16 +9,16 @@
 *   cross-coupled through coupling caps (below). L = k gm5/(gm3+go) with k the gate divider
 *   (~0.92) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
 *   gm1/(gm3+k gm5+go): W3+W5 = 1.18 W1 puts it at -1.6 dB.
-* Measured in the chain at the stage's own operating point (stage bench, schematic):
-* loop gain 0.84 tt, 0.86 ss_cold, 0.82 ff_hot at 100 kHz (mid-band 0.85/0.87/0.83), worst
-* of 20 mismatch samples 0.91 (ss_cold); gain at 6 MHz 19.8 dB tt; DC differential gain
-* -1.6 dB; common-mode gain -1.6 dB (worst sample -1.15); 1 dB swing 92-108 mV differential.
+* Measured in the chain at the stage's own operating point (stage bench, extracted stages,
+* nominal): loop gain, the largest over 0.1-30 MHz, 0.841 tt (at 30 MHz; 0.825 at 6 MHz),
+* 0.860 ss_cold; gain at 6 MHz 19.4 dB tt; DC differential gain +4.4 dB; common-mode gain
+* -1.7 dB; 1 dB swing 84-91 mV differential (tt, ss_cold).
 * Its devices are smaller than NAUTA1's, so its loop gain spreads further with mismatch
-* (sigma 0.02-0.03 against 0.016): its L sits lower.
-* The regeneration is AC-coupled: at DC each cross-coupled inverter sits on its own
-* output like Inv3/Inv6, so the stage's DC differential gain is its common-mode gain and
-* the devices' offset (up to 61 mV at the outputs with a DC-coupled pair, whose DC gain
-* was ~25 dB) stays at 1-2 mV; the pair cannot latch at DC. At 6 MHz nothing changes.
+* (sigma 0.02-0.03 against 0.016 when L was read at 0.1-1 MHz): its L sits lower.
+* The regeneration is AC-coupled (below): at DC each cross-coupled inverter's gate sits at
+* the outputs' common mode, so the pair cannot latch at DC and the devices' offset (up to
+* 61 mV at the outputs with a DC-coupled pair, whose DC gain was ~25 dB) reaches the
+* outputs at the stage's DC gain of +4.4 dB, a few mV.
 * Common-mode gain and the rail: the rail is a common-mode node. Undecoupled, it removes
 * the PMOS share of every inverter's transconductance from the CM response, so the CM gain
 * follows each inverter's PMOS/NMOS balance, which in weak inversion moves ~1.5 % per mV
