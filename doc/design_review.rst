@@ -193,8 +193,8 @@ stands in ``signoff/pending``.
        against 5.3 at tt, cause not found) and for CI's 30 minutes. With the
        band-pass chain (G1; no change aimed at the run's cost) the CI run of
        commit cdd0d5e took 7.3, 6.6 and 9.4 min and `.ci/run` 11.5 min on 8
-       cores: closed on 8 cores; why the chain costs ngspice so much less was
-       not traced. The 2-core run: README
+       cores, and 25.8 min on 2 (commit 59aa12e, same figures): closed; why
+       the chain costs ngspice so much less was not traced (README)
    * - D3
      - gain 36.96 dB at ff_hot (budget >= 39), noise 14.41 nV/rtHz at ff_hot
        (budget <= 13.5), before any parasitic

@@ -117,7 +117,11 @@ configuration SIGNOFF PASS, within the 30-minute aim. The whole-macro symbols
 run took 7.3, 6.6 and 9.4 minutes (tt, ss_cold, ff_hot) against 19.3, 17.7
 and 27.4 on the chain before the band-pass (commit de5501a); at tt it took
 22,403 time points. The band-pass chain is what changed in the circuit; why
-it costs ngspice so much less was not traced. 2-CORE-LINE
+it costs ngspice so much less was not traced. On 2 cores (`taskset -c 0,1`,
+a fresh clone of commit 59aa12e, which differs from cdd0d5e in a Python
+reader and the documents): exit 0 after 25.8 min (1,550 s; spec check
+1,359 s, faults 46 s), every configuration SIGNOFF PASS, every figure of
+signoff/drosq.toml's values.csv equal to the 8-core run's.
 
 ## Tools
 ## Tools

@@ -318,7 +318,7 @@ signoff/pending):
 - **Not run on the band-pass chain:** `make modes`' supply ramp, late and
   absent reference and 5 MHz small-input cases (last recorded on commit
   7a09fc0); `make crossings` (the gain at the fast, hot, 1.62 V crossing above
-  is one bench at one crossing); a 2-core CI run (README). Not run at all:
+  is one bench at one crossing). Not run at all:
   mismatch samples of the whole macro (mismatch is run on the chain benches:
   psrr, stage); the whole macro at the crossings; the detector's and
   followers' own noise in the model. **Not drawn:** the bias, the AC
