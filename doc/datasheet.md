@@ -279,18 +279,16 @@ run's footnote names it).
 ![symbol phases](drosq_phases.png) ![start-up](drosq_startup.png)
 
 The eight symbols at tt after the common rotation, and the start-up with ready
-(bench symbols at tt, run of commit 2ac0de8 with the synthesised sequencer of
-one clock: the plot is kept from that run; the CI figures above are from the
-routed sequencer with gated clocks, whose ready rises at the same 19.14 us
-from enable).
+(bench symbols at tt, `make plots` on commit 4be29b8, the band-pass chain
+with the routed sequencer; extracted; sweeps/plots-results.md).
 
 ![tone against input level](drosq_tone.png)
 
 The 250 kHz output tone against the input carrier at each gain code, at tt:
 the model's line (model/drosq_model.py fitted at each code; solid over the
 code's input range) and the transistor chain's points at each range's ends
-(`make ranges`, `signoff sim sweeps/ranges.toml ranges --corner tt`, 704 s of
-one core; sweeps/ranges-tone.csv; model, with extracted transistor points).
+(`make ranges` on commit 89bc186, its tt run; sweeps/ranges-tone.csv; model,
+with extracted transistor points).
 In the small-signal region the codes sit 12 and 24 dB apart, the square of
 the 6 and 12 dB gain steps; at the rows' 4 mV carrier the top code is well
 into compression.
