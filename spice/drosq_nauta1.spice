@@ -147,8 +147,9 @@ XN6 outn outn vss vss sky130_fd_pr__nfet_01v8_lvt w=70 l=0.5 nf=28 ad=10.88 as=1
 * corner (~0.57 MHz) the pair does not regenerate: the stage's differential gain there
 * is about gm1/(gm3 + go) (+4 dB), so the devices' offset reaches the outputs less than
 * twice over. Above it the coupling's phase lead makes the pair look inductive as well as
-* negative: with the output capacitance the stage becomes a band-pass that peaks near the
-* IF (design review G1, G9; the chain at 1 MHz 15-17 dB under its 6 MHz gain, design
+* negative: with the output capacitance the stage becomes a band-pass that peaks below the
+* IF (design review G1, G9; the chain peaks near 4.3 MHz at tt, and 1 MHz sits 14.6-16.7 dB
+* under its 6 MHz gain over the corners, bench ac; design
 * notes). Where XR4 ends matters three ways (design notes, band-pass chain):
 *   - on the other output (as the pair's 2.1 MOhm did): XR4 then spans the two outputs'
 *     opposite swings and loads each by ~2/R, 22 uS at 92 kOhm, 1.5 dB of gain;
@@ -176,7 +177,7 @@ XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=72.5 l=0.5 nf=29 ad=10.88 as=1
 * sets anyway, while on an output it adds to the capacitance that limits the stage.
 XC4 outp g4 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6  $ 10 pF, >= 10x the gate with its Miller part: k ~ 0.95
 XC5 outn g5 sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6  $ 10 pF
-XR4 g4 cmo vss sky130_fd_pr__res_high_po w=0.35 l=30  $ ~28 kOhm: tau ~0.28 us with XC4 + gate, peak near 6 MHz
+XR4 g4 cmo vss sky130_fd_pr__res_high_po w=0.35 l=30  $ ~28 kOhm: tau ~0.28 us with XC4 + gate: the stage's resonance near 4 MHz
 XR5 g5 cmo vss sky130_fd_pr__res_high_po w=0.35 l=30  $ ~28 kOhm
 XRD1 outp cmo vss sky130_fd_pr__res_high_po w=0.35 l=320  $ ~300 kOhm: cmo, the outputs' common mode
 XRD2 outn cmo vss sky130_fd_pr__res_high_po w=0.35 l=320  $ ~300 kOhm
