@@ -92,31 +92,13 @@ echo "acc1_db = $&a1"
 echo "acc2_db = $&a2"
 * the chain's shape at the top code (design review G1, G9): gain at 1, 3, 5, 7 and
 * 11 MHz, and each against the 6 MHz gain (negative: under it)
-ac lin 1 1meg 1meg
-let g = vdb(a2p, a2n)
-let r = g - $g11
-echo "gain_1mhz_db = $&g"
-echo "rel_1mhz_db = $&r"
-ac lin 1 3meg 3meg
-let g = vdb(a2p, a2n)
-let r = g - $g11
-echo "gain_3mhz_db = $&g"
-echo "rel_3mhz_db = $&r"
-ac lin 1 5meg 5meg
-let g = vdb(a2p, a2n)
-let r = g - $g11
-echo "gain_5mhz_db = $&g"
-echo "rel_5mhz_db = $&r"
-ac lin 1 7meg 7meg
-let g = vdb(a2p, a2n)
-let r = g - $g11
-echo "gain_7mhz_db = $&g"
-echo "rel_7mhz_db = $&r"
-ac lin 1 11meg 11meg
-let g = vdb(a2p, a2n)
-let r = g - $g11
-echo "gain_11mhz_db = $&g"
-echo "rel_11mhz_db = $&r"
+foreach fq 1 3 5 7 11
+  ac lin 1 {$fq}meg {$fq}meg
+  let g = vdb(a2p, a2n)
+  let r = g - $g11
+  echo "gain_{$fq}mhz_db = $&g"
+  echo "rel_{$fq}mhz_db = $&r"
+end
 * code 10: g0 low (NAUTA1 -6 dB)
 alter vg0 dc=0
 alter vg0b dc=$vddv
