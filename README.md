@@ -121,9 +121,9 @@ it costs ngspice so much less was not traced. On 2 cores (`taskset -c 0,1`,
 a fresh clone of commit 59aa12e, which differs from cdd0d5e in a Python
 reader and the documents): exit 0 after 25.8 min (1,550 s; spec check
 1,359 s, faults 46 s), every configuration SIGNOFF PASS, every figure of
-signoff/drosq.toml's values.csv equal to the 8-core run's. Commit df6ace9
+signoff/drosq.toml's values.csv equal to the 8-core run's. Commit bffc9ba
 (after it only this paragraph changed), 8 cores, fresh clone: exit 0 after
-619 s, every configuration SIGNOFF PASS, the same figures.
+610 s, every configuration SIGNOFF PASS, the same figures.
 
 ## Tools
 ## Tools
