@@ -1,7 +1,7 @@
 * DROSQ bench bias: drosq_bias alone, three copies in one transient.
 * A: steady supply. en low and pon low to 20 us (power-down current), en high at
 *    20 us, pon high at 30 us; line currents read at 80 us into stand-ins of the
-*    loads (NAUTA1 rail source 100 units, NAUTA2 35 units, two followers of
+*    loads (NAUTA1 rail source 138 units, NAUTA2 66 units, two followers of
 *    5 units each, two ED tails); then ibias ramps 1 -> 0 uA (100-300 us) and
 *    back (300-500 us): bias_ok's falling and rising thresholds.
 * B: supply ramp 0 -> vdd in 10 us (10-20 us), en tied to the supply, pon low.
@@ -28,8 +28,8 @@ Vpon pona 0 PWL(0 0 30u 0 30.01u {vdd})
 Vponb ponba 0 PWL(0 {vdd} 30u {vdd} 30.01u 0)
 Iiba vib iba PWL(0 1u 100u 1u 300u 0 500u 1u)
 Xa vda vss iba ena pona ponba p1a p2a sfa bna cma boka pora drosq_bias
-XL1 r1 p1a vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=100
-XL2 r2 p2a vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=35
+XL1 r1 p1a vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=138
+XL2 r2 p2a vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66
 XL3 r3 sfa vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 XL4 r4 sfa vdl vdl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 XL5 r5 bna vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

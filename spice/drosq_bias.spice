@@ -7,8 +7,9 @@
 * output resistance, and needs only ~0.2 V of drain headroom (the PMOS diodes it
 * feeds sit at 0.43 V at ss_cold, 1.62 V).
 * Lines (density: one unit pfet W=1 L=1 with source and bulk at vdd carries 1 uA):
-*   vbp1   NAUTA1 rail source gate, diode 5 units at 5 uA  (source ~100 units)
-*   vbp2   NAUTA2 rail source gate, diode 3 units at 3 uA  (source ~35 units)
+*   vbp1   NAUTA1 rail source gate, diode 5 units at 5 uA  (source 138 units: 138 uA)
+*   vbp2   NAUTA2 rail source gate, diode 3 units at 4 uA  (source 66 units: 88 uA; 4/3 uA
+*          a unit, for gain: NAUTA2's output is capacitance-limited, design notes G3)
 *   vb_sf  follower sources and the two ED branches, diode 2 units at 2 uA
 *   vbn_ed ED tail gate: NMOS diode W=4 L=2 at 1 uA (tail W=8 L=2 carries 2 uA)
 *   vcm_ed ED input level: an lvt diode at the ED followers' density (1 uA per
@@ -46,11 +47,11 @@ XD1 vbp1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.
 XU1 vbp1 pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ line to vdd while pon low
 XC1 vbp1 vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF to vdd: ripple moves gate with source
 
-* --- vbp2: 3 uA, 3-unit diode ---------------------------------------------------
-XM2B x2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3  $ 3 copies
-XM2T y2 ibias x2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3  $ 3 copies
+* --- vbp2: 4 uA into a 3-unit diode (NAUTA2's 66 units carry 88 uA) ----------
+XM2B x2 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  $ 4 copies: 4 uA
+XM2T y2 ibias x2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4  $ 4 copies
 XS2 vbp2 pon y2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ power-down cut
-XD2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ 3 unit diodes
+XD2 vbp2 vbp2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3  $ 3 unit diodes at 4/3 uA each
 XU2 vbp2 pon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ line to vdd while pon low
 XC2 vbp2 vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF to vdd
 

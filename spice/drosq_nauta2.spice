@@ -1,4 +1,5 @@
-* drosq_nauta2: second IF stage, 66 uA rail: as small as the WL >= 15 um2 floor of its Inv3..Inv6
+* drosq_nauta2: second IF stage, 88 uA rail (66 source units at 4/3 uA, from drosq_bias; it was
+* 66 uA until the drawn outputs' capacitance took 2.8 dB of chain gain, design notes G3); as small as the WL >= 15 um2 floor of its Inv3..Inv6
 * NMOS allows, so its input (0.55 pF + 6.9 uS a side at 6 MHz, Miller included) loads NAUTA1 lightly
 * Nauta's transconductor: six CMOS inverters (pfet_01v8 over nfet_01v8_lvt) on one
 * supply rail 'rail', fed by one pfet_01v8 current source from vdd (gate vbp). The rail
@@ -10,9 +11,9 @@
 *   (~0.92) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
 *   gm1/(gm3+k gm5+go): W3+W5 = 1.18 W1 puts it at -1.6 dB.
 * Measured in the chain at the stage's own operating point (stage bench, extracted stages,
-* nominal): loop gain, the largest over 0.1-30 MHz, 0.841 tt (at 30 MHz; 0.825 at 6 MHz),
-* 0.860 ss_cold; gain at 6 MHz 19.4 dB tt; DC differential gain +4.4 dB; common-mode gain
-* -1.7 dB; 1 dB swing 84-91 mV differential (tt, ss_cold).
+* nominal, 88 uA): loop gain, the largest over 0.1-30 MHz, 0.857 tt (at 30 MHz; 0.834 at
+* 6 MHz), 0.872 ss_cold; gain at 6 MHz 21.2 dB tt (19.4 at 66 uA); DC differential gain
+* +4.4 dB; common-mode gain -1.6 dB; 1 dB swing 85-91 mV differential (ss_cold, tt).
 * Its devices are smaller than NAUTA1's, so its loop gain spreads further with mismatch
 * (sigma 0.02-0.03 against 0.016 when L was read at 0.1-1 MHz): its L sits lower.
 * The regeneration is AC-coupled (below): at DC each cross-coupled inverter's gate sits at
@@ -34,7 +35,7 @@
 * Headroom: pfet_01v8 |Vth| ~ 1 V at ss -20 C. The inverters run in weak inversion, and
 * all inverter PMOS share one n-well 'nw' held at 0.65 x rail by a res_high_po divider:
 * ~0.5 V forward body bias at ss_cold lowers |Vgs| and keeps >= 0.2 V across the rail
-* source (0.20-0.21 V at ss_cold, 1.62 V); the sources pass ~0.2 uA into the well at ff_hot.
+* source at 66 uA (0.20 V at ss_cold, 1.62 V; 0.18 V at 88 uA, bench ac); the sources pass ~0.2 uA into the well at ff_hot.
 * Gain select: sel6 low switches segments C, D from the signal to vcm (-6 dB), sel12 low
 * switches B, C, D (-12 dB). A deselected segment keeps its bias, so the current and
 * operating point stay put and each step is a width ratio.
@@ -62,8 +63,8 @@
 * each output before the layout; the drawn outputs carry about 150 fF of wiring each besides
 * their coupling MIM, Magic extraction of the one-row floor plan).
 .subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
-* rail source: unit pfet W=1 L=1 carries 1 uA at vbp
-XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 66 uA rail
+* rail source: unit pfet W=1 L=1, 4/3 uA at vbp (drosq_bias: 4 uA into a 3-unit diode)
+XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 88 uA rail
 * n-well forward body bias: nw = 0.65 x rail; < 1 uA; MIM keeps nw riding on the rail
 XRT rail nw vss sky130_fd_pr__res_high_po w=0.35 l=530  $ ~480 kOhm
 XRB nw vss vss sky130_fd_pr__res_high_po w=0.35 l=984  $ ~890 kOhm: 0.65 x rail

@@ -121,8 +121,26 @@ BENCH --corner CORNER` unless a note says otherwise.
   was found; nor did reordering the g4, g5 tracks away from the input
   segments' gate tracks help (716). The whole-macro runs, already near CI's
   time, could not take it. The one-row plan stays; the script of the two-row
-  plan is not in the tree. Open (G3): gain at least 37.5 dB at every corner
-  (36.54 dB at ff_hot on the one-row plan).
+  plan is not in the tree. The gain aim (G3: 37.5 dB at every corner, 37 dB
+  at the fast, hot, 1.62 V crossing) was 36.54 dB at ff_hot on the one-row
+  plan.
+- **Gain bought back with NAUTA2's rail current (G3).** Both stages'
+  outputs are capacitance-limited, so a stage's gain at 6 MHz goes with its
+  transconductance, and in weak inversion that goes with its current. Runs
+  (bench ac, extracted stages, nominal; the vbp lines' mirror multiplicity
+  changed in drosq_bias, the stages' 138 and 66 source units unchanged):
+  NAUTA1 138 to 166 uA (6 uA into its 5-unit diode): ff_hot 37.48 dB, +0.94;
+  the chain's current +28 uA; NAUTA1's rail source headroom at ss_cold fell
+  from 0.20 to 0.186 V. NAUTA2 66 to 88 uA (4 uA into its 3-unit diode):
+  NAUTA2's gain +1.7 dB, chain 40.53 / 42.00 / 38.15 dB (tt, ss_cold,
+  ff_hot), 37.89 dB at the fast, hot, 1.62 V crossing (`signoff sim
+  sweeps/crossings.toml ac --corner ff_hot_lv`), for +22 uA (chain 251.6 uA
+  at tt, bench ac); NAUTA2's headroom at ss_cold 0.177 V, with psrr at
+  ss_cold 57.4 dB unchanged (20 samples), cm_gain worst -0.94 dB, stability
+  worst 0.908 (mean 0.878, sigma 0.012, mean + 4 sigma 0.925), noise 10.99
+  nV/rtHz (ss_cold). Kept: NAUTA2 at 88 uA. NAUTA2's stage costs less current
+  per dB (its 66 uA against NAUTA1's 138) and adds little noise, and the
+  active current stays 48 uA under the 300 uA row. The one-row plan stays.
 
   Output capacitance by neighbouring net, fF (tools/netcap.py on Magic's
   extraction, build/extracted/drosq_nauta*.spice; "wiring" leaves out the
