@@ -261,6 +261,19 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   upper interferer costs tone, not phase: at tt the phase error stays within
   10 deg down to SIR -20 dB above and -18 dB below (`make interferer`,
   sweeps/interferer-results.md). Listed as an aim not met.
+- **Moving the peak up to 6 MHz costs gain (shape, second attempt).** With
+  NAUTA2 at 88 uA (G3, above), the pair resistors shortened on both schematic
+  and extraction (bench ac, nominal; 6 MHz gain, then 5, 7 and 11 MHz
+  relative to it, at tt / ss_cold / ff_hot): l = 30/55 (kept) 40.53 / 42.00 /
+  38.15 dB, 5 MHz +1.27 / +1.66 / +0.87, 7 MHz -1.62 / -1.85 / -1.37, 11 MHz
+  -7.9 / -8.5 / -7.2; l = 25/45: 40.12 / 41.77 / 37.51 dB, 5 MHz +0.80 /
+  +1.28 / +0.34, 7 MHz -1.39 / -1.69 / -1.07, 11 MHz -7.5 / -8.2 / -6.6;
+  l = 22/40: 39.69 / 41.49 / 36.90 dB, 7 MHz -1.19 / -1.53 / -0.83, 11 MHz
+  -7.1 / -7.9 / -6.1. A shorter resistor moves the pair's phase lead up with
+  the peak, but it also loads g4, g5 more, so the regeneration at 6 MHz falls
+  (each stage -0.2 dB per step) and 11 MHz rises towards 6 MHz: the 5-7 MHz
+  flatness is bought with the gain margin and the upper interferer. Not
+  kept; the 5-7 MHz aim stays open by 0.2-0.4 dB at ss_cold.
 - **Slow states left after fast-settle at ss_cold** (chain bench, diagnostic
   runs saving the blocks' DC and 6 MHz levels in 4 us windows):
   (1) vcm_ed charges ACC2's two 15 pF nodes through the fast-settle switches
