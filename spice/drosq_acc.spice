@@ -18,4 +18,13 @@ XSN outn fs vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XDP outp fs_b outp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half-size dummy
 XDN outn fs_b outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58  $ half-size dummy
 cw_vcm vcm vss 10f  $ vcm line across the cell
+* XCP, XCN orientation: the second terminal is the bottom plate (metal3), ~117 fF to the
+* substrate for 86.5 um x 86.5 um (NAUTA1's extracted 70.6 um MIM, 78 fF, scaled by area;
+* the kit's model leaves it out). At 6 MHz the 15 pF (1.8 kOhm) nearly ties its plates,
+* so on either side the plate loads the driving stage's capacitance-limited output: with
+* these estimates the chain's gain fell 0.56 dB at tt (bench ac; ACC0's share 0.05 dB).
+* Bottom on the coupled node, where the fast-settle switch and the resistor already sit
+* and the driving stage's output wiring stays short. Estimated until the cell is drawn:
+cw_bpp outp vss 117f  $ bottom plate of XCP, estimated
+cw_bpn outn vss 117f  $ bottom plate of XCN, estimated
 .ends drosq_acc

@@ -22,4 +22,12 @@ XSN outn fs vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XDP outp fs_b outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half-size dummy: charge cancel
 XDN outn fs_b outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half-size dummy: charge cancel
 cw_vcm vcm vss 10f  $ vcm line across the cell
+* XCP, XCN orientation: the kit's first terminal is the top plate (metal4), the second the
+* bottom plate (metal3), whose capacitance to the substrate the kit's model leaves out:
+* ~203 fF for 114 um x 114 um (78 fF for NAUTA1's 70.6 um MIM in its Magic extraction,
+* scaled by area). Bottom on the coupled node: there it divides with 26 pF + NAUTA1's
+* 1.25 pF (-0.06 dB); on the input pin it would add 20% to the source's 1 pF and take the
+* substrate's noise in across the 2 kOhm source. Estimated until the cell is drawn:
+cw_bpp outp vss 203f  $ bottom plate of XCP, estimated
+cw_bpn outn vss 203f  $ bottom plate of XCN, estimated
 .ends drosq_acc_in
