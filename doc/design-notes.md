@@ -141,6 +141,13 @@ BENCH --corner CORNER` unless a note says otherwise.
   nV/rtHz (ss_cold). Kept: NAUTA2 at 88 uA. NAUTA2's stage costs less current
   per dB (its 66 uA against NAUTA1's 138) and adds little noise, and the
   active current stays 48 uA under the 300 uA row. The one-row plan stays.
+  Then the undrawn couplings' bottom plates, estimated on the ACC schematics
+  (203 fF a side in ACC0, 117 fF in ACC1 and ACC2, NAUTA1's extracted MIM
+  scaled by area; the kit's MIM model has none), took 0.56 dB more: at 6 MHz
+  the 15 pF nearly ties its plates, so the plate loads the driving stage's
+  capacitance-limited output on either side. Chain 39.97 / 41.39 / 37.63 dB
+  (tt, ss_cold, ff_hot), 37.36 dB at the fast, hot, 1.62 V crossing (bench
+  ac): the aims are met by 0.13 and 0.36 dB.
 
   Output capacitance by neighbouring net, fF (tools/netcap.py on Magic's
   extraction, build/extracted/drosq_nauta*.spice; "wiring" leaves out the
