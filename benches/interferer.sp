@@ -16,8 +16,12 @@
 * b = 7.77 mV, 4 dB above the signal). The post (model/phase.py --chain) fits each
 * symbol's last full 250 kHz period and prints wrong_symbols, phase_err_deg, settle_us
 * and tone_mv (no ready: the bench has no sequencer).
-* Solver: KLU; largest step 10 ns (16 steps a period of the 6 MHz carrier, 9 of the
-* 11 MHz interferer).
+* Solver: Sparse (ngspice's own); largest step 10 ns (16 steps a period of the 6 MHz
+* carrier, 9 of the 11 MHz interferer). Not KLU: on NAUTA1's two-row extraction KLU
+* left Newton short of its 1 pA current tolerance once fs fell, and the run cost 10-40
+* times more (likely the pivot order of its first factorization, taken while XSG4/XSG5
+* conduct: with fs low from the start it ran clean); Sparse ran the same deck with 10
+* rejected points (design notes, two-row floor plan).
 
 .param amp=4m fc=6meg fm=250k vcms=0.9 fint=1meg sir=-4 g1v=1 g0v=1
 
@@ -95,7 +99,7 @@ cw_vcm2 vcm2 0 8f
 cw_vcmed vcm_ed 0 10f
 
 .save v(outp) v(outn)
-.option klu
+.option sparse
 .control
 set num_threads=1
 tran 10n 97.5u 0 10n

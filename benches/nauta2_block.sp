@@ -1,9 +1,9 @@
 * DROSQ bench nauta_block (NAUTA2): the second IF stage drosq_nauta2 alone, for its
 * drawn layout. Its differential gain at 6 MHz at the top code, input pins to output
 * pins, as the chain biases, drives and loads it.
-* Bias as drosq_bias makes it: 3 uA into a kit pfet diode of 3 units (W=1 L=1, the
+* Bias as drosq_bias makes it: 4 uA into a kit pfet diode of 3 units (W=1 L=1, the
 * rail source's unit) with its 2.2 pF MIM to vdd gives vbp, so each of the stage's
-* 63 rail-source units carries 1 uA; the current comes from a source with 20 MOhm
+* 66 rail-source units carries 4/3 uA (88 uA); the current comes from a source with 20 MOhm
 * across it (a real mirror's output resistance). vcm is the stage's own replica output,
 * which biases its inputs through the coupling's resistors, as in the macro.
 * Input: NAUTA1's output stood in for by 2 kOhm a side into ACC1's coupling (15 pF MIM
@@ -21,7 +21,7 @@ Vss vss 0 0
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 * --- bias
-Ibp vbp 0 3u
+Ibp vbp 0 4u
 Rbp vbp 0 20meg
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
 XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=33 l=33

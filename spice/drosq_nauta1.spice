@@ -8,11 +8,13 @@
 *   cross-coupled through coupling caps (below). L = k gm5/(gm3+go) with k the gate divider
 *   (~0.95) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
 *   gm1/(gm3+k gm5+go): W3+W5 = 1.19 W1 puts it at -1.8 dB.
-* Measured in the chain at the stage's own operating point (stage bench, extracted stages,
-* nominal): loop gain, the largest over 0.1-30 MHz, 0.861 tt (at 15 MHz; 0.844 at 6 MHz),
-* 0.874 ss_cold; worst of 20 mismatch samples 0.898 (ss_cold, CI run); gain at 6 MHz
-* 20.9 dB tt; DC differential gain +4.3 dB; common-mode gain -1.8 dB; 1 dB swing 102-107 mV
-* differential (tt, ss_cold).
+* Measured in the chain at the stage's own operating point (stage bench, extracted stages
+* of the two-row floor plan, nominal, NAUTA2 at 88 uA after it): loop gain, the largest over
+* 0.1-30 MHz, 0.862 tt (at 15 MHz; 0.848 at 6 MHz), 0.876 ss_cold; gain at 6 MHz 21.1 dB tt;
+* DC differential gain +4.3 dB; common-mode gain -1.8 dB; 1 dB swing 104-108 mV
+* differential (ss_cold, tt).
+* On the one-row plan: 0.861 tt, 0.874 ss_cold, worst of 20 mismatch samples 0.898
+* (ss_cold, CI run), 20.9 dB.
 * The regeneration is AC-coupled (below): at DC each cross-coupled inverter's gate sits at
 * the outputs' common mode, so the pair cannot latch at DC and the devices' offset (tens of
 * mV at the outputs with a DC-coupled pair, whose DC gain was ~28 dB) reaches the outputs
@@ -53,8 +55,9 @@
 * Layout: layout/drosq_nauta1.tcl (over layout/nauta.tcl) draws this cell from the kit's
 * generators; its wiring capacitance comes from the extraction, so no estimated wire
 * loads stand here (they stood at 70 fF on g4 and g5, 20 fF on the rail and 10 fF on
-* each output before the layout; the drawn outputs carry about 250 fF of wiring each besides
-* their coupling MIM, Magic extraction of the one-row floor plan).
+* each output before the layout; the drawn outputs carry 122-128 fF of wiring each besides
+* their coupling MIM, Magic extraction of the two-row floor plan; 251-263 fF in the one-row
+* plan before it).
 .subckt drosq_nauta1 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1 carries 1 uA at vbp
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=138  $ 138 units: 138 uA rail
@@ -169,8 +172,8 @@ XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=72.5 l=0.5 nf=29 ad=10.88 as=1
 * the bottom plate (metal3). Bottom plate over bare substrate (Magic extraction of one 70.6 um
 * MIM alone): 78 fF to vss, top plate 7.4 fF. Bottom on g4, g5 (drawn): each output sees
 * about 7 fF of its MIM and the gate 78; bottom on the output: the output would see 78 fF.
-* Emulated on the extraction of a two-row floor plan (that parasitic moved from g4, g5 to the
-* outputs), the chain's gain at 6 MHz rose about 0.3 dB at tt, ss_cold and ff_hot: the gates
+* Emulated on the extraction of the two-row floor plan's first cut (that parasitic moved from
+* g4, g5 to the outputs), the chain's gain at 6 MHz rose about 0.3 dB at tt, ss_cold and ff_hot: the gates
 * cost more per fF there;
 * drawn on the gates as the floor plan's rule (never on a stage output) stands: on a gate
 * the plate's capacitance lowers k, which the loop gain's device ratio (and XCX4 in NAUTA2)

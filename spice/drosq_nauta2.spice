@@ -10,10 +10,11 @@
 *   cross-coupled through coupling caps (below). L = k gm5/(gm3+go) with k the gate divider
 *   (~0.92) and go ~0.1-0.14 gm3 (ss_cold to ff_hot); DM gain gm1/((gm3+go)(1-L)), CM gain
 *   gm1/(gm3+k gm5+go): W3+W5 = 1.18 W1 puts it at -1.6 dB.
-* Measured in the chain at the stage's own operating point (stage bench, extracted stages,
-* nominal, 88 uA): loop gain, the largest over 0.1-30 MHz, 0.857 tt (at 30 MHz; 0.834 at
-* 6 MHz), 0.872 ss_cold; gain at 6 MHz 21.2 dB tt (19.4 at 66 uA); DC differential gain
-* +4.4 dB; common-mode gain -1.6 dB; 1 dB swing 85-91 mV differential (ss_cold, tt).
+* Measured in the chain at the stage's own operating point (stage and ac benches, extracted
+* stages of the two-row floor plan, nominal, 88 uA): loop gain, the largest over 0.1-30 MHz,
+* 0.861 tt (at 30 MHz; 0.838 at 6 MHz), 0.876 ss_cold; gain at 6 MHz 21.3 dB tt (19.7 at
+* 66 uA; 19.4 on the one-row plan at 66 uA); DC differential gain +4.4 dB; common-mode gain
+* -1.6 dB; 1 dB swing 85-91 mV differential (ss_cold, tt).
 * Its devices are smaller than NAUTA1's, so its loop gain spreads further with mismatch
 * (sigma 0.02-0.03 against 0.016 when L was read at 0.1-1 MHz): its L sits lower.
 * The regeneration is AC-coupled (below): at DC each cross-coupled inverter's gate sits at
@@ -60,8 +61,9 @@
 * Layout: layout/drosq_nauta2.tcl (over layout/nauta.tcl) draws this cell from the kit's
 * generators; its wiring capacitance comes from the extraction, so no estimated wire
 * loads stand here (they stood at 70 fF on g4 and g5, 20 fF on the rail and 10 fF on
-* each output before the layout; the drawn outputs carry about 150 fF of wiring each besides
-* their coupling MIM, Magic extraction of the one-row floor plan).
+* each output before the layout; the drawn outputs carry 74-79 fF of wiring each besides
+* their coupling MIM, Magic extraction of the two-row floor plan; 154-164 fF in the one-row
+* plan before it).
 .subckt drosq_nauta2 vdd vss inp inn outp outn vbp vcm sel6 sel6_b sel12 sel12_b fs fs_b
 * rail source: unit pfet W=1 L=1, 4/3 uA at vbp (drosq_bias: 4 uA into a 3-unit diode)
 XMS rail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=66  $ 66 units: 88 uA rail
@@ -177,8 +179,8 @@ XN5 outp g5 vss vss sky130_fd_pr__nfet_01v8_lvt w=34 l=0.5 nf=17 ad=5.22 as=5.22
 * MIM alone): 50 fF to vss, top plate 5.7 fF. Bottom on g4, g5 (drawn): each output sees
 * about 6 fF of its MIM and the gate 50; bottom on the output: the output would see 50 fF.
 * (A 10 pF MIM, 70.6 um: 78 fF and 7.4 fF.)
-* Emulated on the extraction of a two-row floor plan (that parasitic moved from g4, g5 to the
-* outputs), the chain's gain at 6 MHz rose about 0.3 dB at tt, ss_cold and ff_hot: the gates
+* Emulated on the extraction of the two-row floor plan's first cut (that parasitic moved from
+* g4, g5 to the outputs), the chain's gain at 6 MHz rose about 0.3 dB at tt, ss_cold and ff_hot: the gates
 * cost more per fF there;
 * drawn on the gates as the floor plan's rule (never on a stage output) stands: on a gate
 * the plate's capacitance lowers k, which the loop gain's device ratio (and XCX4 in NAUTA2)

@@ -38,7 +38,7 @@ the clock.
 Drawn blocks (Magic Tcl from the kit's device generators, `layout/`; DRC clean
 and LVS matched by `signoff run` on their own configurations; every bench
 simulates their extracted netlists): the detector drosq_ed (11,251 um2), NAUTA1
-(60,241 um2) and NAUTA2 (36,608 um2). The bias, the AC couplings, the output
+(63,022 um2) and NAUTA2 (39,359 um2), each on a two-row floor plan. The bias, the AC couplings, the output
 followers and the top are schematics with estimated wire loads.
 
 ![NAUTA1](doc/drosq_nauta1_layout.png) ![NAUTA2](doc/drosq_nauta2_layout.png) ![detector](doc/drosq_ed_layout.png)

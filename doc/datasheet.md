@@ -253,8 +253,8 @@ ff_hot.
 
 | block | area | layout | checks |
 |---|---|---|---|
-| drosq_nauta1 | 60,407 um2 | layout/drosq_nauta1.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta1.toml) |
-| drosq_nauta2 | 36,743 um2 | layout/drosq_nauta2.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta2.toml) |
+| drosq_nauta1 | 63,022 um2 | layout/drosq_nauta1.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta1.toml) |
+| drosq_nauta2 | 39,359 um2 | layout/drosq_nauta2.tcl (layout/nauta.tcl) | DRC 0, LVS match (signoff/drosq_nauta2.toml) |
 | drosq_ed | 11,251 um2 | layout/drosq_ed.tcl | DRC 0, LVS match (signoff/drosq_ed.toml) |
 | drosq_seq | 50 x 50 um die (2,500 um2) | flow/ (OpenROAD, sky130hd) | routing DRC, antenna, unrouted: 0 (bench flow) |
 
@@ -308,8 +308,10 @@ signoff/pending):
   1.5-1.9 dB under it (aim 1.5).
 - **Gain margin (G3).** 0.54 dB at ff_hot and 36.27 dB at the fast, hot,
   1.62 V crossing (aims 37.5 and 37 dB): the drawn stages' outputs carry
-  about 250 fF (NAUTA1) and 150 fF (NAUTA2) of wiring; a two-row redraw that
-  halved it was not kept (design notes).
+  about 250 fF (NAUTA1) and 150 fF (NAUTA2) of wiring on the one-row plan of
+  these tables; the two-row plan now drawn halves it (122-128 and 74-79 fF) and
+  reads 37.07 dB at ff_hot (bench ac; tt 39.53, ss_cold 41.23), the tables to
+  be renewed by the next CI run (design notes).
 - **Hold slack.** 0.12 ns at the fast corner, near the flow's own 0.1 ns hold margin.
 - **ACC2 and the detector's own coupling (G6)** are still two couplings in a
   row: folding them was measured, not built.

@@ -95,35 +95,74 @@ BENCH --corner CORNER` unless a note says otherwise.
   tracks with quiet nets brought it to 12-13%. Open: shorter output wiring,
   or more rail current (the active current has about 70 uA of room under the
   300 uA row).
-- **The one-row floor plan loads the outputs** (review of the drawn core, G3),
-  and the two-row redraw that halved that load made every transient of the
-  chain 10 to 40 times costlier; it is not kept. Cause of the load: each
-  output runs on tracks the length of a one-row array, over the device
-  strips' full-length metal1 and under the rail MIM's vss plate, and on to a
-  MIM column at the far end: NAUTA1's outp carries 106 fF to vss, 76 fF to the
-  rail, 21 fF to outn (tools/netcap.py on the Magic extraction). The redraw:
-  two rows mirrored about one n-well (the one-row order cut at its centre and
+- **The one-row floor plan loaded the outputs, and its two-row redraw made the
+  chain's transients 10 to 40 times costlier** (review of the drawn core, G3).
+  Cause of the load: each output ran on tracks the length of a one-row array,
+  over the device strips' full-length metal1 and under the rail MIM's vss
+  plate, and on to a MIM column at the far end: NAUTA1's outp carried 110 fF to
+  vss, 76 fF to the rail, 21 fF to outn. Fix, now drawn (layout/nauta.tcl): two
+  rows mirrored about one n-well (the one-row order cut at its centre and
   stacked, so every pair keeps its centroid), the rail MIM beside the array,
   metal1 on each strip only where its track runs, and the coupling MIMs above
-  and below the array's centre on one metal3 spine per output. Wiring on each
-  output besides its coupling MIM: NAUTA1 about 250 to 115-121 fF, NAUTA2 150
-  to 70-74 fF; chain gain at 6 MHz (bench ac, band-pass chain) 39.53, 41.23,
-  37.07 dB at tt, ss_cold, ff_hot against 38.91, 40.54, 36.54 on the one-row
-  plan, 36.81 dB at the fast, hot, 1.62 V crossing (36.27); NAUTA1 63,022
-  um2, NAUTA2 39,359 um2. But the chain bench interferer at tt, which took
-  about 3 minutes of one core, had not finished after 11; a 10 us piece of it
-  took 40-95 s against 4 s, with 392-716 rejected time points against 8, on
-  the same waveforms. The extraction with NAUTA2 redrawn alone ran as fast as
-  before; NAUTA1's carried it. Bisection of NAUTA1's extracted capacitors
-  (each group's far end moved to vss, totals kept) cleared it with two
-  unrelated groups (the coupling MIMs' plate-to-plate and gate-to-vss
-  capacitance; the rail's and vbp's coupling to vdd), so no single coupling
-  was found; nor did reordering the g4, g5 tracks away from the input
-  segments' gate tracks help (716). The whole-macro runs, already near CI's
-  time, could not take it. The one-row plan stays; the script of the two-row
-  plan is not in the tree. The gain aim (G3: 37.5 dB at every corner, 37 dB
-  at the fast, hot, 1.62 V crossing) was 36.54 dB at ff_hot on the one-row
-  plan.
+  and below the array's centre on one metal3 spine per output; cmo, the pair
+  resistors' own net, crosses on a metal3 spine between the two output spines.
+  Wiring on each output besides its coupling MIM: NAUTA1 251-263 to 122-128 fF,
+  NAUTA2 154-164 to 74-79 fF (table). Chain gain at 6 MHz (bench ac, band-pass
+  chain) 39.53, 41.23, 37.07 dB at tt, ss_cold, ff_hot against 38.91, 40.54,
+  36.54; NAUTA1 63,022 um2, NAUTA2 39,359 um2, DRC 0 and LVS match (the blocks'
+  own configurations).
+  The cost: the chain bench interferer at tt took 22 minutes of one core for
+  the 11 MHz interferer against 24 s, and the 1 MHz one stopped at signoff's
+  30-minute limit (phase error 0.255 deg at 11 MHz, against 0.072 on the same
+  extraction with Sparse, below). On 0-20 us of its deck: 20,554 time points,
+  4,799 rejected, 677,731 iterations, 352 s, against 2,065, 8, 6,616 and 3.5 s.
+  Not the circuit: the largest loop gain of NAUTA1 moved from 0.861 to 0.864
+  (stage bench, tt), the stages' outputs carry no tone above 15 MHz that the
+  one-row run lacks, the ring-down after fast-settle decays with no ring (a
+  slow tail, 0.46 to 0.24 mV over 1.4 us, from a larger kick), and the same
+  deck with no signal ran at about the one-row cost. Newton's iteration failed
+  at ordinary steps (0-7 us of the deck: 2,807 points, 544 rejected, 82,247
+  iterations); it went back to 6-22 rejected points and 750-870 points with
+  abstol at 1e-10 instead of 1e-12, with ngspice's Sparse solver instead of
+  KLU, with XSG4/XSG5's gates on vss or fs held low from the start, or with
+  drain and source of one merged transistor (XN1Aa) swapped; trtol 70, gear,
+  gmin 1e-10, vntol 1e-5 and Rfs at 5 Ohm or 50 kOhm did not help, and the
+  one-row extraction ran alike with the same swaps. The solver reuses, step
+  after step, the pivot order of its first factorization, taken while fs is
+  high and XSG4/XSG5 tie the pair's gates to the outputs; when fs falls those
+  entries drop by many decades, and on the two-row matrix KLU's order (Sparse's
+  differs) left the solve short of the 1 pA current tolerance (the likely
+  cause: no pivot is printed). Any perturbation of the matrix moved it, which
+  is why bisection of the first two-row cut's capacitors cleared it with
+  unrelated groups. Fix: the interferer bench on Sparse: 53.7 s for both
+  interferers (one-row on KLU 48.3 s; on Sparse 20 s against 16 s for the
+  1 MHz one), 10 rejected points over 97.5 us; phase error 0.135 and 0.072
+  deg, tone 28.2 and 17.1 mV, settle 10.75 us (one-row: 0.143, 0.073, 27.1,
+  17.6, 10.75); at ss_cold and ff_hot 21-25 s a run, phase error 0.055-0.307
+  deg, settle 10.75-13 us. Sparse's order is no proof against the same kind
+  of luck, so the bench's cost is worth watching. The whole-macro benches keep
+  KLU: symbols over 0-8 us took 79 s with 719 rejected points on the two-row
+  plan against 78 s on the one-row (the sequencer's clock edges); idd, modes
+  and the rest of symbols not run (CI runs them). NAUTA2's block row read
+  13.02 V/V at ss_cold on the two-row plan, over its 12.7 ceiling (one-row
+  12.41); with the rail at 88 uA (below) its window became one per corner
+  (signoff/drosq_nauta2.toml says why).
+
+  Output capacitance by neighbouring net, fF (tools/netcap.py on Magic's
+  extraction, build/extracted/drosq_nauta*.spice, present netlists; "wiring"
+  leaves out the output's own coupling MIM plate, 428-439 fF in NAUTA1, 258-266
+  in NAUTA2):
+
+  | output | floor plan | vss | rail | other output | other gate | nw | inputs, segment gates | cmo | wiring |
+  |---|---|---|---|---|---|---|---|---|---|
+  | NAUTA1 outp | one row | 109.5 | 76.3 | 20.6 | 12.7 | 10.9 | 18.9 | 0.5 | 250.6 |
+  | NAUTA1 outp | two rows | 31.1 | 28.0 | 22.3 | 11.5 | 8.9 | 17.3 | 2.6 | 121.6 |
+  | NAUTA1 outn | one row | 112.8 | 75.1 | 20.6 | 13.9 | 12.7 | 20.4 | 4.5 | 262.6 |
+  | NAUTA1 outn | two rows | 30.6 | 34.1 | 22.3 | 10.2 | 9.5 | 19.5 | 2.0 | 128.3 |
+  | NAUTA2 outp | one row | 74.1 | 41.2 | 13.9 | 7.3 | 6.9 | 10.2 | 0.4 | 154.4 |
+  | NAUTA2 outp | two rows | 19.6 | 13.7 | 16.2 | 6.6 | 5.5 | 9.7 | 2.4 | 73.7 |
+  | NAUTA2 outn | one row | 76.4 | 40.5 | 13.9 | 8.3 | 8.2 | 11.2 | 3.5 | 163.5 |
+  | NAUTA2 outn | two rows | 19.5 | 18.5 | 16.2 | 5.5 | 6.2 | 10.9 | 1.9 | 78.9 |
 - **Gain bought back with NAUTA2's rail current (G3).** Both stages'
   outputs are capacitance-limited, so a stage's gain at 6 MHz goes with its
   transconductance, and in weak inversion that goes with its current. Runs
@@ -140,35 +179,16 @@ BENCH --corner CORNER` unless a note says otherwise.
   worst 0.908 (mean 0.878, sigma 0.012, mean + 4 sigma 0.925), noise 10.99
   nV/rtHz (ss_cold). Kept: NAUTA2 at 88 uA. NAUTA2's stage costs less current
   per dB (its 66 uA against NAUTA1's 138) and adds little noise, and the
-  active current stays 48 uA under the 300 uA row. The one-row plan stays.
+  active current stays 48 uA under the 300 uA row.
   Then the undrawn couplings' bottom plates, estimated on the ACC schematics
   (203 fF a side in ACC0, 117 fF in ACC1 and ACC2, NAUTA1's extracted MIM
   scaled by area; the kit's MIM model has none), took 0.56 dB more: at 6 MHz
   the 15 pF nearly ties its plates, so the plate loads the driving stage's
   capacitance-limited output on either side. Chain 39.97 / 41.39 / 37.63 dB
   (tt, ss_cold, ff_hot), 37.36 dB at the fast, hot, 1.62 V crossing (bench
-  ac): the aims are met by 0.13 and 0.36 dB.
-
-  Output capacitance by neighbouring net, fF (tools/netcap.py on Magic's
-  extraction, build/extracted/drosq_nauta*.spice; "wiring" leaves out the
-  output's own coupling MIM plate, 428-439 fF in NAUTA1, 258-266 in NAUTA2):
-
-  | output | floor plan | vss | rail | other output | other gate | nw | inputs, segment gates | wiring |
-  |---|---|---|---|---|---|---|---|---|
-  | NAUTA1 outp | one row (kept) | 106.3 | 76.3 | 20.7 | 12.4 | 10.9 | 18.9 | 246.9 |
-  | NAUTA1 outp | two rows | 26.7 | 28.0 | 23.1 | 11.8 | 8.9 | 17.3 | 115.8 |
-  | NAUTA1 outn | one row (kept) | 111.6 | 75.1 | 20.7 | 13.6 | 12.7 | 20.4 | 256.8 |
-  | NAUTA1 outn | two rows | 24.2 | 34.1 | 23.1 | 10.1 | 9.5 | 19.5 | 120.6 |
-  | NAUTA2 outp | one row (kept) | 69.9 | 41.2 | 14.1 | 7.3 | 6.9 | 10.2 | 149.9 |
-  | NAUTA2 outp | two rows | 17.3 | 13.7 | 16.9 | 6.8 | 5.5 | 9.7 | 70.1 |
-  | NAUTA2 outn | one row (kept) | 73.6 | 40.5 | 14.1 | 8.2 | 8.2 | 11.2 | 157.3 |
-  | NAUTA2 outn | two rows | 15.4 | 18.5 | 16.9 | 5.5 | 6.3 | 10.9 | 73.6 |
-
-  (Both rows of each pair are of the netlists before the band-pass, pair
-  resistors at 2.1/3.2 MOhm: the one-row plan as committed then, the two-row
-  plan's first cut. The one-row plan as drawn now, with XRD1, XRD2 and the
-  short pair resistors, reads outp 250.6 fF of wiring in NAUTA1, 109.5 of it
-  to vss, and 154.4 fF in NAUTA2.)
+  ac), on the one-row plan: the aims met by 0.13 and 0.36 dB. These runs were
+  on the one-row plan; with the two-row plan the CI run's figures stand in the
+  datasheet.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
