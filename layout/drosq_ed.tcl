@@ -7,7 +7,8 @@
 #   x -108..-38 coupling MIMs XCCP, XCCN (33 x 45.5, 3 pF): bottom plates inp, inn
 #   x -35..11  bias-node MIM XCF (45x45, vb) over the resistors XDP, XDN, XBP, XBN
 #   x 13..60   hold MIM XCP (45x45, edp) over the replica-tap resistors XKP, XKN
-#   x 61..108  hold MIM XCN (45x45, edn); the matched array sits under the seam
+#   x 61..108  hold MIM XCN (45 x 42, edn; 0.27 pF under XCP, see the netlist);
+#              the matched array sits under the seam
 #   y -6..-2   metal2 lines of gp, gn, vb, inp, inn below the left part
 # Matched array, inside one substrate tap ring (x 42.4..66.2, y 12..32.6):
 #   follower row: D A B C E E C B A D  (A = XFP, B = XFN, C = XRP1, E = XRP2;
@@ -24,19 +25,19 @@ load drosq_ed -force
 # node's cap (top = vb; bottom = vss, joined to XCP's)
 # (the generator stops at 30 um unless told; the kit's rules set no such bound)
 dev sky130_fd_pr__cap_mim_m3_1 XCP 13.2 0 w 45 l 45 wmax 45 lmax 45
-dev sky130_fd_pr__cap_mim_m3_1 XCN 61.3 0 w 45 l 45 wmax 45 lmax 45
+dev sky130_fd_pr__cap_mim_m3_1 XCN 61.3 0 w 45 l 42 wmax 45 lmax 45
 dev sky130_fd_pr__cap_mim_m3_1 XCF -35.0 0 w 45 l 45 wmax 45 lmax 45
 dev sky130_fd_pr__cap_mim_m3_1 XCCN -71.2 0 w 33 l 45.5 wmax 45.5 lmax 45.5
 dev sky130_fd_pr__cap_mim_m3_1 XCCP -107.4 0 w 33 l 45.5 wmax 45.5 lmax 45.5
 
 # --- Resistors. Replica tap under XCP: 14-segment snakes of res_high_po 0.35,
-# l 38.75 a segment (extracts as 540 um), XKP gp|mid, XKN mid|gn. Under XCF: the
+# l 19.375 a segment (~270 um), XKP gp|mid, XKN mid|gn. Under XCF: the
 # bias node's DC feeds XDP inp|vb, XDN vb|inn (as the tap) and the gate resistors
 # XBP gp|vb, XBN vb|gn (8 segments). Both ends of each at the bottom.
 set res {XKP 15.0 gp mid XKN 27.0 mid gn}
 set ry {gp 2.6 mid 1.8 gn 1.0}   ;# m2 lines below the tap, mid between
 foreach {name x na nb} $res {
-    dev sky130_fd_pr__res_high_po_0p35 $name $x 4.0 w 0.35 l 38.75 nx 14 snake 1 guard 0
+    dev sky130_fd_pr__res_high_po_0p35 $name $x 4.0 w 0.35 l 19.375 nx 14 snake 1 guard 0
     foreach xt [list [expr {$x + 0.175}] [expr {$x + 10.965}]] net [list $na $nb] {
         rect li [expr {$xt - 0.175}] 3.0 [expr {$xt + 0.175}] 4.0
         stack $xt 3.3 li m1

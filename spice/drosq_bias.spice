@@ -17,6 +17,17 @@
 *          nodes sit ~0.18-0.2 V above vss at every corner (tail headroom) and
 *          the PMOS follower outputs at that + |Vgs_p| (1.19 V at ss_cold, under
 *          the 1.2 V ceiling): vcm_ed ~0.65 V tt, 0.72 V ss_cold, 0.56 V ff_hot.
+*          The level is buffered: a second lvt diode at the same density stacks
+*          one Vgs on it, and an lvt follower at that density and the same Vsb
+*          takes it back off into the line (2 uA sink), so the line sits at the
+*          diode's level (-9 mV at ss_cold, +6 mV at ff_hot) but sources what it
+*          takes: it charges ACC2's two 15 pF and the detector's bias network
+*          through the fast-settle switches within fast-settle, and holds them
+*          at ~17 kOhm (1/gm) instead of the diode's ~110 kOhm (1/gm + 90 kOhm).
+*          Unbuffered, the line and ACC2's outputs were ~0.2 V short at the end
+*          of fast-settle (ss_cold) and still 12 mV short 20 us after pon (design
+*          notes, band-pass chain). The stack leaves XP5 0.3 V (Vdsat 0.16 V) at
+*          ss_cold, 1.62 V.
 * Power-down (pon low): the mirror outputs are cut by switches in their drains,
 * PMOS lines go to vdd, vbn_ed and vcm_ed to vss. The reference diode stays, so
 * the outside source always has a path.
@@ -69,11 +80,15 @@ XN4 vbn_ed vbn_ed vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 XZ4 vbn_ed pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ line to vss while pon low
 XC4 vbn_ed vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF: tails' gate stays put under kick
 
-* --- vcm_ed: 2 uA from vb_sf into an lvt follower replica over ~90 kOhm ---------
-XP5 vcm_ed vb_sf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 2 units: 2 uA
-XN5 vcm_ed vcm_ed xcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ two ED followers at 1 uA each
+* --- vcm_ed: 2 uA from vb_sf into an lvt follower replica over ~90 kOhm, buffered --
+XP5 g5 vb_sf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2  $ 2 units: 2 uA
+XG5 g5 g5 vcr vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ level shift: one Vgs up, at XF5's density and Vsb
+XN5 vcr vcr xcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ two ED followers at 1 uA each
 XR5 xcm vss vss sky130_fd_pr__res_high_po w=0.35 l=90  $ ~90 kOhm: 0.18 V, the ED tail's headroom
+XF5 vdd g5 vcm_ed vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2  $ follower: vcm_ed = vcr; sources far more than 2 uA while the line is low
+XK5 vcm_ed vbn_ed vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ follower's sink: 2 uA (an ED tail)
 XZ5 vcm_ed pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ level to vss while pon low
+XZ6 g5 pon_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ follower's gate to vss while pon low
 XC5 vcm_ed vss sky130_fd_pr__cap_mim_m3_1 w=33 l=33  $ 2.2 pF: absorbs ACC2's fast-settle charge
 
 * --- en inverter --------------------------------------------------------------------

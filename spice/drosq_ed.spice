@@ -11,9 +11,18 @@
 * inputs' own common mode vc: edn = vc - nUt ln(It/2I0). So edp - edn carries
 * only the even part of vd; common mode, DC level, drift and supply ripple cancel.
 * Common-mode tap (review R4): the replica's gates sit at the midpoint 'mid' of
-* two equal res_high_po (~500 kOhm) between the followers' gates gp and gn, so
-* mid = (gp + gn)/2, the gates' own common mode; mid's ~30 fF (two replica gates
-* and wiring) against 250 kOhm is a ~1% error at 250 kHz.
+* two equal res_high_po (~250 kOhm) between the followers' gates gp and gn, so
+* mid = (gp + gn)/2, the gates' own common mode. mid's ~80 fF (two replica gates
+* as they load it in weak inversion, and wiring) against the tap's 125 kOhm lags
+* the gates' common mode by ~10 ns; the replica's hold cap is 0.27 pF under the
+* main one, so edn follows its gates sooner by about as much (size set on the
+* chain bench), and both hold nodes follow a common-mode ramp together. Such a
+* ramp comes at every power-up: the gates' common mode creeps by tens of mV for
+* ~15 us while vb settles (below), and with the former ~500 kOhm tap and equal
+* caps each 10 mV/us of it put ~0.15 mV into edp - edn, as much as the tone of
+* the smallest inputs of codes 01 and 00 (design notes, band-pass chain). The hold lag
+* scales with nUt and the tap's with the resistor, so the match is split between
+* ss_cold (under) and ff_hot (over).
 * Input coupling (mend of the crossings ss_cold_rclow and ss_cold_rclow_hv, where
 * the rejection fell to 11.5 dB): a 250 kHz common-mode tone of 0.3 V on the
 * inputs (the review's clipped NAUTA2 output) swings every hold node by ~0.23 V
@@ -34,7 +43,9 @@
 * is the inputs' own and the hold and output levels are unchanged. The envelope
 * tone is made at the hold node, after the coupling; the carrier loses ~2% to
 * the gate's ~50 fF and the resistors' load, the tone 2-4%.
-* vb settles in ~2 us; it moves only the common mode of both hold nodes alike.
+* vb settles in 3-4.5 us (its 4.1 pF and the couplings' 6 pF through XDP, XDN);
+* it moves the common mode of both hold nodes, alike as far as the tap's lag is
+* matched (above).
 * Hold pole: gm = It/nUt ~ 60 uS at rest against 4 pF: ~2.3 MHz. The hold node
 * falls at most It/C = 0.5 V/us, above the fastest fall of a 250 kHz envelope of
 * 0.3 V at edp (0.24 V/us).
@@ -51,14 +62,14 @@ XCP edp vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ hold: ~4.1 pF, pole ~2.3 MHz
 XRP1 vdd mid edn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ replica follower 1, gate at the gates' CM
 XRP2 vdd mid edn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ replica follower 2
 XTN edn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica tail: equal to XTP
-XCN edn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ replica hold: equal to XCP
+XCN edn vss sky130_fd_pr__cap_mim_m3_1 w=45 l=42  $ replica hold: ~3.8 pF, 0.27 pF under XCP to match the tap's lag
 XCCP gp inp sky130_fd_pr__cap_mim_m3_1 w=33 l=45.5  $ coupling: 3 pF, bottom plate on the input, >> the gate's ~50 fF
 XCCN gn inn sky130_fd_pr__cap_mim_m3_1 w=33 l=45.5  $ equal
 XBP gp vb vss sky130_fd_pr__res_high_po w=0.35 l=306.75  $ gate to vb, ~280 kOhm: corner ~0.19 MHz with XCCP
 XBN gn vb vss sky130_fd_pr__res_high_po w=0.35 l=306.75  $ equal
-XKP gp mid vss sky130_fd_pr__res_high_po w=0.35 l=540  $ replica tap, ~500 kOhm
-XKN gn mid vss sky130_fd_pr__res_high_po w=0.35 l=540  $ equal
+XKP gp mid vss sky130_fd_pr__res_high_po w=0.35 l=270  $ replica tap, ~250 kOhm: lag ~10 ns, carrier load 3-5% of the tone
+XKN gn mid vss sky130_fd_pr__res_high_po w=0.35 l=270  $ equal
 XDP inp vb vss sky130_fd_pr__res_high_po w=0.35 l=540  $ vb's DC from the inputs, ~500 kOhm
 XDN inn vb vss sky130_fd_pr__res_high_po w=0.35 l=540  $ equal
-XCF vb vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4.1 pF: vb quiet at 250 kHz (~2 us with XDP, XDN)
+XCF vb vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4.1 pF: vb quiet at 250 kHz (3-4.5 us with XDP, XDN and the couplings)
 .ends drosq_ed

@@ -353,6 +353,59 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   126 mV 19.0 us (unchanged), the top code at 0.16 mV 16.25 us (16.5).
   Not kept. Open: a replica tap whose lag matches the gates', and a
   common-mode reference for NAUTA1's input that does not ride the rail.
+  Mechanism (1) is mended in the next item.
+- **Slow settling at the bottom of codes 01 and 00** (mechanism (1) above;
+  chain bench, code 00 at 0.32 mV, 7 MHz: settle 31.0 us at ss_cold, 30.75 us
+  at ff_hot, tone 33 and 13 uV). Cause, from copies of the deck saving the
+  inner nodes: the slow node is the common mode of ACC2's outputs and, behind
+  it, of the detector's gates. vcm_ed came from a diode fed with 2 uA, which
+  cannot charge ACC2's two 15 pF and the detector's bias network within
+  fast-settle: at its end (4.25 us, ss_cold) vcm_ed stood at 0.54 V and
+  ACC2's outputs at 0.52 V against 0.71 V, and then crept up through ACC2's
+  141 kOhm and the diode's ~110 kOhm into ~36 pF (~8 us); the detector's bias
+  node vb (250 kOhm into its 4.1 pF and the couplings' 6 pF) adds a mode of
+  3-4.5 us. The gates' common mode (4 us means) rose from 0.47 V (5-9 us) to
+  0.63 V (15-19 us) and 0.70 V (31-35 us). The ramp reaches the output
+  difference through the replica tap: mid lags the gates' common mode by
+  15-20 ns (0.53 mV behind at 26 mV/us; the replica gates load it with
+  60-80 fF, not the ~30 fF once estimated), edn follows mid, and edp - edn
+  moved by 0.28 mV over the preamble. Shown apart on the copies (code 00, no
+  carrier, ss_cold; the drift's share of a one-period fit at 13 and 15 us):
+  19.2 and 14.4 uV as drawn, 3.2 and 1.8 uV with the tap's resistors a tenth
+  as long. Fix: (a) vcm_ed buffered in drosq_bias (a second lvt diode stacks
+  one Vgs on the level, an lvt follower at the same density and Vsb takes it
+  off, 2 uA sink from vbn_ed): the line is ~17 kOhm instead of ~110 and
+  sources what fast-settle asks; (b) the tap at ~250 kOhm (l = 270): half the
+  lag; (c) the replica's hold cap 0.27 pF under the main one (XCN 45 x 42),
+  so that edn follows its gates sooner by what is left of the lag. The hold
+  lag scales with nUt and the tap's with the resistor, so the match is split
+  between ss_cold (under) and ff_hot (over). After: 15.0 us at ss_cold and
+  11.0 us at ff_hot (tone 36 and 14 uV); every bottom of a range settles within
+  11.0-15.25 us at both corners, 5 and 7 MHz (range ends: 8 of 32 runs miss,
+  was 18; the 8 are the tops at ss_cold, mechanism (2)); on the whole macro
+  the top code at 0.16 mV settles at 11.25 us at ss_cold (20.25 us, ready
+  1.11 us before it) and 10.75 us at ff_hot (12.75). Tried on the copies
+  (code 00, 0.32 mV, 7 MHz): (d) buffer, 0.6 pF trim and ACC1/ACC2's
+  resistors at 100 kOhm: ff_hot 11.0 us, but 100 kOhm cost a quarter of the
+  tone at ff_hot (10.9 against 14.3 uV; NAUTA2's output impedance at
+  -12 dB); (e) buffer and a 0.87 pF trim with the 500 kOhm tap: ff_hot
+  18.25 us (over); (f) the same with 0.6 pF: ff_hot 11.0 us,
+  ss_cold 16.75 us (under); (g) tap and trim without the buffer: ss_cold
+  17.0 us, ff_hot 14.75 us. Costs: the tap's load takes 0.2 dB of the chain's
+  gain (ac: 37.93 against 38.15 dB at ff_hot) and 2.5-5% of the smallest
+  tones; the buffer 2 uA. Side effects: the detector's common mode now
+  settles within the preamble, so the outputs' DC at ss_cold reaches its
+  steady 1.176 V by then (it read 1.157 V at 33 us before; the ed bench's
+  steady level is 1.179 V, 1.187 before) and the tops at ss_cold read
+  1.24-1.31 V (1.22-1.28); and the chain's own gain settling, which the slow
+  detector used to hide, shows in the 4 mV case at ss_cold: the carrier at
+  ACC2's output falls 13% between 7 and 15 us in both versions (likely
+  NAUTA1's vcm1, which settles over the same time; not run apart), and
+  settle reads 11.5 us (11.0) without and 15.0 us
+  (10.75) with the -4 dB interferer at 1 MHz (whole macro, symbols bench:
+  11.25 us, 11.0 before; tt 7.0 us, 10.75 before). The 250 kHz common-mode
+  rejection rose from 19.5-20.0 to 23.9-24.7 dB (ed bench) and at the
+  crossing ss_cold_rclow from 18.1 to 21.0 dB, the tap now tracking.
 
 ## Detector, followers, bias
 
