@@ -7,7 +7,8 @@
 * output resistance, and needs only ~0.2 V of drain headroom (the PMOS diodes it
 * feeds sit at 0.43 V at ss_cold, 1.62 V).
 * Lines (density: one unit pfet W=1 L=1 with source and bulk at vdd carries 1 uA):
-*   vbp1   NAUTA1 rail source gate, diode 5 units at 5 uA  (source 138 units: 138 uA)
+*   vbp1   NAUTA1 rail source gate, diode 5 units at 5 uA  (source 138 units: 138 uA),
+*          and ACC0's reference replica (16 units: 16 uA)
 *   vbp2   NAUTA2 rail source gate, diode 3 units at 4 uA  (source 66 units: 88 uA; 4/3 uA
 *          a unit, for gain: NAUTA2's output is capacitance-limited, design notes G3)
 *   vb_sf  follower sources and the two ED branches, diode 2 units at 2 uA

@@ -407,6 +407,48 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   rejection rose from 19.5-20.0 to 23.9-24.7 dB (ed bench) and at the
   crossing ss_cold_rclow from 18.1 to 21.0 dB, the tap now tracking.
 
+- **The top of each range settled late at ss_cold because NAUTA1's input bias
+  came up through the replica loop** (the slow state (2) above, corrected).
+  Diagnostic copies of the chain bench (build/, not kept) saving ACC0's nodes,
+  vcm1 and NAUTA1's rail showed that the signal was not what moved them first:
+  at ss_cold vcm1 was 223 mV when fast-settle fell at 4.25 us (540 mV at rest),
+  in the 4 mV case as well as at 126 mV. NAUTA1's replica charged both 26 pF
+  coupled nodes through the switches while Inv1's gates, held at that low vcm1,
+  pinned the rail low (1.18 V against 1.28-1.42 V), so the replica had little
+  current to charge with; the rest came after fast-settle through the loop of
+  gain ~0.8 (input common mode -> rail -> vcm1 -> ACC0's 74 kOhm), over about
+  10 us, and the top-of-range tone rose with it (38 to 52.6 mV from 5 to 25 us;
+  code 00, 126 mV, 7 MHz). The 4 mV case's bias drifted as long, but its tone
+  came within 1 dB by 11.0 us. Fix: ACC0's
+  resistors and fast-settle switches on a reference of its own (drosq_acc_in
+  vref): a replica of NAUTA1's inverters at NAUTA1's current density (24 pfet
+  fingers of 5 um, 16 uA from vbp1, its well at 0.65 x its rail as NAUTA1's),
+  so it sits at NAUTA1's trip point at rest (operating point: 538.0 against
+  539.5 mV ss_cold, 482.7/482.9 tt, 420.4/419.0 ff_hot) without riding NAUTA1's
+  rail, and charges the two nodes within fast-settle (vref 536 mV 0.25 us after
+  fs falls at ss_cold, 538 at rest). Chain bench, 7 MHz,
+  ss_cold, top of each range, before -> after: code 00 at 126 mV 19.0 -> 14.5
+  us, 01 at 126 mV 22.75 -> 14.25, 10 at 126 mV 18.5 -> 14.75, 11 at 100 mV
+  17.75 -> 14.5; at 5 MHz 14.25-15.0; ff_hot 10.25-11.0. The whole macro
+  (sweeps/modes.toml, case top00, ss_cold): settle 14.5 us, ready 4.64 us after
+  it (was 19.0 and 0.14). The bottoms of codes 11
+  and 10 gained too (16.5 -> 13.0, 17.0 -> 13.0 us); codes 01 and 00 at 0.16
+  and 0.32 mV stayed at 31 us in this trial (mechanism (1), the detector's drift,
+  mended in the item before on a copy without this change). The 4 mV
+  case at ss_cold moved from 11.0 to 11.5 us (chain bench and bench symbols;
+  tt stays at 10.75): vref still climbs ~20 mV after fast-settle and the
+  nodes follow with ACC0's 2 us; with 24 units (W=180) it read 11.25 us for
+  8 uA more, not kept. With the large input NAUTA1's rail now falls by ~0.26 V (1.14 V
+  against 1.42 V at rest) while its input common mode stays put; the tone at
+  the top of the range grew (code 00 at 126 mV: 52.8 -> 71.5 mV at ss_cold).
+  Cost: 16 uA (idd_chain 251.6 -> 267.5 uA at tt, bench ac; idd_active
+  267.5 uA at tt, bench idd, with NAUTA2's rail at 88 uA), about 2.8 pF of
+  MIM and a 1.37 MOhm well divider of res_high_po in ACC0. Gain moved by at
+  most 0.07 dB, the steps by 0.01 dB, noise by 0.05 nV/rtHz and psrr by 0.03 dB
+  (benches ac, noise, psrr, nominal, three corners); psrr worst of 20 samples a corner 58.8 dB
+  (ss_cold). Bench stage at ss_cold, 20 samples, before -> after: cm_gain
+  worst -0.94 -> -0.77 dB, loop gain worst 0.908 -> 0.907.
+
 ## Detector, followers, bias
 
 - **Capacitive common-mode tap with a hold resistor** (found by calculation). The
