@@ -502,6 +502,29 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   analysis, so values are kept in variables; a save list hides v(vdd) unless it
   is listed.
 
+- **Outputs' DC over the 1.2 V window with a large input at ss_cold** (design
+  review G2's aim: 0.4-1.2 V with the signal on). The detector's hold node
+  rises with the carrier's envelope, so at the top of each code's range outp
+  sat 0.10-0.16 V over outn: 1.22-1.28 V at ss_cold with the follower's well
+  at its source (rest 1.19 V), and 1.31-1.32 V once the detector's bias and
+  ACC0's reference settled within the preamble (items above; chain bench, top
+  code at 100 mV, code 10 at 126 mV, 7 MHz). Attempts: (a) a wider follower
+  (pfet W=512, operating point of the follower alone): 1.11 V at rest, short
+  of the ~0.15 V that the signal adds; (b) a low-Vt PMOS follower
+  (pfet_01v8_lvt W=8 L=1, bulk at source): 0.95 V at rest and 1.01-1.06 V with
+  the top inputs at ss_cold, but that device is not among the specification's
+  devices, so not kept; (c) kept: the pfet_01v8 follower with its well at a
+  fraction of its output (res_high_po divider, ~480 kOhm over ~720 kOhm, 4 pF
+  MIM from well to output so the well follows the tone): a forward body bias
+  of ~0.42 V at ss_cold that lowers |Vth|. Bench ed at rest: 1.058 V at
+  ss_cold with 0.65 of the output, 1.040 V with 0.6 (kept; tt 0.933, ff_hot
+  0.810); top code at 100 mV, ss_cold, chain bench: outp 1.185 V (0.65) and
+  1.164 V (0.6). The tone at 0.3 V (bench ed) 89.0 mV at ss_cold against
+  92.1 with the well at the source, the 250 kHz common-mode rejection
+  23.9-25.0 dB. The planted fault sf_well_to_vdd (the well tied to vdd) still
+  reads 1.27 V at ss_cold and fails out_dc_high; its patch now ties the well
+  net, divider and MIM included, to vdd.
+
 ## Sequencer and whole-macro simulation
 
 - **Counter skipped counts on transistors at ff_hot** (fs never fell, ready never
