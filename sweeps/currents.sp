@@ -6,8 +6,9 @@
 * chain carries no signal after ready. The sequencer and the top's kit cells are
 * not here (their current after ready is the idd bench's active_ua less this
 * chain's total).
-* Prints: i_bias_ua, i_nauta1_ua, i_nauta2_ua, i_ed_ua, i_sf_ua, i_chain_ua
-* (their sum). The couplings (ACC0-ACC2) have no device on vdd.
+* Prints: i_bias_ua, i_acc0_ua (ACC0's common-mode reference), i_nauta1_ua,
+* i_nauta2_ua, i_ed_ua, i_sf_ua, i_chain_ua (their sum). ACC1 and ACC2 have no
+* device on vdd.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -33,13 +34,14 @@ Vponb pon_b 0 0
 
 * one ammeter a block
 Vib vdd d_bias 0
+Via0 vdd d_a0 0
 Vin1 vdd d_n1 0
 Vin2 vdd d_n2 0
 Vied vdd d_ed 0
 Visf vdd d_sf 0
 
 Xbias d_bias vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
-Xacc0 vdd vss inp inn a0p a0n vbp1 fs fs_b drosq_acc_in
+Xacc0 d_a0 vss inp inn a0p a0n vbp1 fs fs_b drosq_acc_in
 Xn1 d_n1 vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b hi lo fs fs_b drosq_nauta1
 Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 Xn2 d_n2 vss a1p a1n n2p n2n vbp2 vcm2 hi lo g1 g1_b fs fs_b drosq_nauta2
@@ -53,12 +55,14 @@ Cln outn 0 2p
 set num_threads=1
 op
 let ib = i(vib)*1e6
+let ia0 = i(via0)*1e6
 let in1 = i(vin1)*1e6
 let in2 = i(vin2)*1e6
 let ied = i(vied)*1e6
 let isf = i(visf)*1e6
-let itot = ib + in1 + in2 + ied + isf
+let itot = ib + ia0 + in1 + in2 + ied + isf
 echo "i_bias_ua = $&ib"
+echo "i_acc0_ua = $&ia0"
 echo "i_nauta1_ua = $&in1"
 echo "i_nauta2_ua = $&in2"
 echo "i_ed_ua = $&ied"
