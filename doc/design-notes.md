@@ -189,6 +189,18 @@ BENCH --corner CORNER` unless a note says otherwise.
   ac), on the one-row plan: the aims met by 0.13 and 0.36 dB. These runs were
   on the one-row plan; with the two-row plan the CI run's figures stand in the
   datasheet.
+- **Active current 229 to 270 uA (design review G3, G2).** The review asked
+  that the active current at tt not rise above 229.3 uA unless these notes
+  say why. It rose by 40.5 uA (sweeps/currents.sp, tt): NAUTA2's rail 66 to
+  88 uA (+21.4 uA) for gain at 6 MHz on the drawn stages (above); ACC0's own
+  common-mode reference, 16 units from vbp1 (+15.8 uA), so that NAUTA1's
+  input bias comes up within fast-settle instead of through the rail-replica
+  loop (band-pass chain, the tops of the ranges); vcm_ed's buffer (+2 uA) and
+  the followers' well dividers (+0.1 uA) for settling at the bottoms of the
+  ranges and the output level. The row allows 300 uA. Not tried: a smaller
+  ACC0 reference (it must charge 2 x 26 pF by ~0.5 V within the 3 us of
+  fast-settle, ~9 uA on average); with 24 units instead of 16 the 4 mV case
+  at ss_cold settled 0.25 us sooner.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
