@@ -293,14 +293,16 @@ stands in ``signoff/pending``.
      - the gain row has 0.33 dB at ff_hot and 0.07 dB at the fast, hot,
        1.62 V crossing; the drawn stages cost 2.8-4 dB
      - M
-     - the band-pass (+0.2 to +1.5 dB at 6 MHz); a two-row redraw of the
-       stages halved their output wiring (NAUTA1 250 to 115-121 fF) and
-       gave +0.5 dB, but its NAUTA1 extraction made the chain's transients
-       10-40 times costlier, so it is not kept (design notes)
-     - row gain at every corner; ``make crossings``
-     - open as an aim: 38.91 / 40.54 / 36.54 dB (tt, ss_cold, ff_hot;
-       bench ac, extracted one-row stages), 36.27 dB at the crossing; aim
-       37.5 and 37
+     - the band-pass (+0.2 to +1.5 dB at 6 MHz); the stages redrawn on a
+       two-row floor plan (output wiring NAUTA1 251-263 to 122-128 fF, NAUTA2
+       154-164 to 74-79 fF; the first two-row cut's costly transients were
+       KLU's pivot order after fs fell, and the interferer bench now runs on
+       Sparse); NAUTA2's rail 66 to 88 uA; the undrawn couplings' bottom
+       plates estimated on their schematics (-0.56 dB); design notes
+     - row gain at every corner; ``make crossings``; bench ac at the
+       ff_hot_lv crossing
+     - aims met on the schematic couplings' estimates: see the datasheet's
+       gain row (CI run) and the crossing (design notes)
    * - G4
      - the mismatch rows are met on the worst of 20 samples with the limit
        close: NAUTA1's loop gain at ss_cold mean 0.879, sigma 0.023
