@@ -209,23 +209,26 @@ interferer; en, pon and fs from bench sources timed as the sequencer times
 them), against the sequencer's ready at 19.14 us from enable (`make modes`,
 sweeps/modes-results.md; extracted stages and detector). Aims (design review
 G2, G5): settle at most 16 us, ready at least 2 us after it, the outputs' DC
-within 0.4-1.2 V. 14 of 32 runs meet all three; at ff_hot every top-of-range
-run settles by 11.0 us.
+within 0.4-1.2 V. All 32 runs meet all three (ready 6.9-12.1 us after
+settle).
 
 | case | ss_cold | ff_hot |
 |---|---|---|
-| code 11, 0.16 mV | 15.0 / 16.5 us (5 / 7 MHz) | 12.75 / 13.0 us |
-| code 10, 0.32 mV | 15.0 / 17.0 us | 12.75 us |
-| codes 01 (0.16 mV) and 00 (0.32 mV), NAUTA2 at -12 dB (tone 8-60 uV) | 26.25-31.25 us | 30.75-31.25 us |
-| code 11 at 100 mV | 19.0-19.25 us; outp 1.27-1.28 V | 10.75-11.0 us |
-| codes 10, 01, 00 at 126 mV | 18.75-22.75 us; outp 1.22-1.27 V | 10.5-11.0 us |
+| code 11, 0.16 mV | 10.75 / 10.5 us (5 / 7 MHz) | 7.0 / 7.25 us |
+| code 10, 0.32 mV | 10.75 us | 7.25 us |
+| codes 01 (0.16 mV) and 00 (0.32 mV), NAUTA2 at -12 dB (tone 13-82 uV) | 9.25-12.25 us | 10.5-10.75 us |
+| code 11 at 100 mV | 7.25 us; outp 1.16-1.17 V | 7.25 us; outp 0.92 V |
+| codes 10, 01, 00 at 126 mV | 7.25-7.75 us; outp 1.11-1.16 V | 7.0-7.25 us; outp 0.87-0.92 V |
 
-On the whole macro (`make modes`, extracted): code 00 at 126 mV, 7 MHz,
-ss_cold settles at 19.0 us, ready 0.14 us after it; the top code at 0.16 mV,
-7 MHz, ss_cold at 20.5 us, ready 1.36 us before it (the modes row
-modes_ready_after_settle missed); at ff_hot both leave ready 6.1-8.4 us. The
-mechanisms and three attempts are in the design notes (band-pass chain); the
-aim stands in signoff/pending.
+On the whole macro (`make modes`, extracted stages and detector, the rest
+schematic), every case met ready after settle: code 00 at 126 mV, 7 MHz,
+settles at 7.5 us (ss_cold) and 7.0 us (ff_hot), ready 11.6-12.1 us after
+it; the top code at 0.16 mV, 7 MHz, at 9.25 and 7.25 us, ready 9.9 and
+11.9 us after it; a 1 mV carrier at 5 and 7 MHz at 7.0-7.5 us; a 10 us
+supply ramp and a reference 10 us late leave ready 11.5-14.9 us after the
+tone settles. How the slow states went (ACC0's own reference, vcm_ed's
+buffer, the detector's matched replica tap, the followers' wells): design
+notes, band-pass chain and detector sections.
 
 ## Supply current
 

@@ -461,6 +461,19 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   (ss_cold). Bench stage at ss_cold, 20 samples, before -> after: cm_gain
   worst -0.94 -> -0.77 dB, loop gain worst 0.908 -> 0.907.
 
+- **Range ends after the fixes (design review G2, G5).** With ACC0's own
+  reference, vcm_ed's buffer, the matched replica tap and the followers'
+  wells together (`make modes`, sweeps/modes-results.md, commit acbb081's
+  circuits): 0 of 32 range-end runs on the chain miss an aim (settle
+  7.0-12.25 us, ready 6.9-12.1 us after it, outputs 0.81-1.17 V), and every
+  whole-macro case meets ready after settle (code 00 at 126 mV, ss_cold,
+  7.5 us; the top code at 0.16 mV, ss_cold, 9.25 us). Together the fixes
+  settle faster than each did alone on its own copy (a 1 mV carrier at
+  7 MHz, ss_cold, whole macro: 7.5 us, against 11.25 us before them; the
+  4 mV case read 11.25-11.5 us with either fix alone): likely each removed
+  one of the two slow states that the other's trial still carried (not run
+  apart).
+
 ## Detector, followers, bias
 
 - **Capacitive common-mode tap with a hold resistor** (found by calculation). The
