@@ -49,7 +49,7 @@ XCCN sn in sky130_fd_pr__cap_mim_m3_1 w=86.5 l=86.5
 XRBP ip vcm_ed vss sky130_fd_pr__res_high_po w=0.35 l=310
 XRBN in vcm_ed vss sky130_fd_pr__res_high_po w=0.35 l=310
 Xed vdd vss ip in edp edn vbn_ed drosq_ed
-Xsf vdd vss edp edn outp outn vb_sf pon_b drosq_sf
+Xsf vdd vss edp edn outp outn vb_sf vbn_ed pon_b drosq_sf
 Clp outp 0 2p
 Cln outn 0 2p
 .control

@@ -74,7 +74,7 @@ Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 vdd vss g1 g1_b fs fs_b drosq_nauta2
 Xacc2 vdd vss n2p n2n a2p a2n vcm_ed fs fs_b drosq_acc
 Xed vdd vss a2p a2n edp edn vbn_ed drosq_ed
-Xsf vdd vss edp edn outp outn vb_sf pon_b drosq_sf
+Xsf vdd vss edp edn outp outn vb_sf vbn_ed pon_b drosq_sf
 Clp outp 0 2p
 Cln outn 0 2p
 * estimated wire loads between blocks, as in spice/drosq.spice

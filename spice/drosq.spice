@@ -28,7 +28,7 @@ xacc2 vdd vss n2p n2n a2p a2n vcm_ed fs fs_b drosq_acc
 
 * Detector and output followers.
 xed vdd vss a2p a2n edp edn vbn_ed drosq_ed
-xsf vdd vss edp edn outp outn vb_sf pon_b drosq_sf
+xsf vdd vss edp edn outp outn vb_sf vbn_ed pon_b drosq_sf
 
 * Sequencer, synthesised to sky130_fd_sc_hd (build/seq/drosq_seq.spice).
 xseq vdd vss clkg en por_ok bias_ok pon pon_b fs fs_b ready clk_on drosq_seq

@@ -538,17 +538,23 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   of the ~0.15 V that the signal adds; (b) a low-Vt PMOS follower
   (pfet_01v8_lvt W=8 L=1, bulk at source): 0.95 V at rest and 1.01-1.06 V with
   the top inputs at ss_cold, but that device is not among the specification's
-  devices, so not kept; (c) kept: the pfet_01v8 follower with its well at a
-  fraction of its output (res_high_po divider, ~480 kOhm over ~720 kOhm, 4 pF
-  MIM from well to output so the well follows the tone): a forward body bias
-  of ~0.42 V at ss_cold that lowers |Vth|. Bench ed at rest: 1.058 V at
-  ss_cold with 0.65 of the output, 1.040 V with 0.6 (kept; tt 0.933, ff_hot
-  0.810); top code at 100 mV, ss_cold, chain bench: outp 1.185 V (0.65) and
-  1.164 V (0.6). The tone at 0.3 V (bench ed) 89.0 mV at ss_cold against
-  92.1 with the well at the source, the 250 kHz common-mode rejection
-  23.9-25.0 dB. The planted fault sf_well_to_vdd (the well tied to vdd) still
-  reads 1.27 V at ss_cold and fails out_dc_high; its patch now ties the well
-  net, divider and MIM included, to vdd.
+  devices, so not kept; (c) the pfet_01v8 follower with its well at a
+  fraction of its output (res_high_po divider to vss, 4 pF MIM from well to
+  output so the well follows the tone): rest 1.058 V at ss_cold with 0.65 of
+  the output, 1.040 V with 0.6, and the top code at 100 mV 1.185 and 1.164 V.
+  But the well then followed the output by 0.6 at DC and ~0.94 at 250 kHz, a
+  lead-lag near the tone: the model's follower table, read from the slow
+  sweep, took the DC slope, and model_agreement went from 0.37 to 1.28-1.42 dB
+  (CI run of that circuit; limit 1.5). (d) Kept: the well ~0.4 V under the
+  output, the drop of a 1 uA sink (mirrored from vbn_ed) across ~400 kOhm of
+  res_high_po from the output, so the well follows the output alike at DC and
+  at the tone. Bench ed at rest: 1.018 / 0.908 / 0.792 V (ss_cold, tt,
+  ff_hot); the tone at 0.3 V 89.6 / 87.1 / 83.3 mV (92.1 mV at ss_cold with
+  the well at the source); the 250 kHz common-mode rejection 23.8-24.5 dB;
+  the top code at 100 mV, ss_cold, chain bench: outp 1.159 V; bench model:
+  model_agreement 0.33-0.38 dB. Cost: 2 uA and a port (vbn) on drosq_sf. The
+  planted fault sf_well_to_vdd (the well net tied to vdd, resistor and sink
+  with it) reads 1.27 V at ss_cold and fails out_dc_high.
 
 ## Sequencer and whole-macro simulation
 
