@@ -9,7 +9,7 @@ phase, frequency offset and LO phase noise, common to the carrier and both
 sidebands, cancel in the squaring. Each stage's cross-coupled pair is
 AC-coupled with a time constant near 0.3 us and held at the outputs' own
 common mode, so that its phase lead makes it look inductive near the IF: the
-chain is a band-pass peaking near 4.3 MHz, 15-17 dB down at 1 MHz, and the
+chain is a band-pass peaking below 6 MHz, 16-18 dB down at 1 MHz, and the
 detector holds every symbol beside a CW interferer 5 MHz below or above the
 signal. A sequencer (SystemVerilog, through the
 kit's stock OpenROAD flow) releases the bias, holds the AC couplings in
@@ -26,7 +26,7 @@ Every figure names its source:
   simulated from their drawn layouts (Magic's extraction with wiring
   capacitance, parallel fingers merged), the bias, the three AC couplings, the
   output followers and the top from their schematics with estimated wire
-  loads, and the sequencer's kit cells (routed netlist) from the kit's own
+  loads (and, on the couplings, their MIMs' estimated bottom-plate capacitance), and the sequencer's kit cells (routed netlist) from the kit's own
   layouts extracted with capacitance. signoff prints "met on the schematic"
   for such a run, because some blocks in it are schematics.
 - **extracted (block)**: one drawn block alone, Magic's netlist as it is.
@@ -55,7 +55,7 @@ fixed-seed mismatch samples at each.
 | g1, g0 | in | CMOS, static | gain code; 11 top, each lower code 6 dB less (g0 low: NAUTA1 -6 dB; g1 low: NAUTA2 -12 dB); change only while en is low |
 | ibias | in | about 0.3-0.8 V | 1 uA sunk from an outside source (not counted in supply current); bias_ok needs more than about 0.43 uA (0.24-0.68 over corners) and drops below about 0.28 uA |
 | clk | in | CMOS, 16 MHz | sequencer clock; gated at the pin by a kit and3 (clk, en, clk_on): no edge passes while en is low or after ready |
-| outp, outn | out | DC 0.9-1.19 V | differential 250 kHz tone into 2 pF a side |
+| outp, outn | out | DC 0.79-1.02 V at rest (ff_hot to ss_cold; outp up to 1.17 V with the largest inputs) | differential 250 kHz tone into 2 pF a side |
 | ready | out | CMOS | high once the output has settled (19.1 us from en); low at once when en or the reference falls |
 
 ## Electrical characteristics
@@ -308,28 +308,17 @@ Every row of the specification is met in the CI run named above. What is
 thin, open or not run (design review table, doc/design_review.rst;
 signoff/pending):
 
-- **Settling over the input range (G2, G5).** 18 of 32 range-end runs miss
-  the aims (settle at most 16 us, ready at least 2 us after it): the bottoms
-  of codes 01 and 00 at 26-31 us, the tops at ss_cold at 18.75-22.75 us with
-  the outputs at 1.22-1.28 V; on the whole macro the top code at 0.16 mV,
-  ss_cold, settles 1.36 us after ready (table above).
-- **The chain's shape.** 11 MHz is 7.6-8.8 dB under 6 MHz (aim 15 dB); 7 MHz
-  1.5-1.9 dB under it (aim 1.5).
-- **Gain margin (G3).** 0.54 dB at ff_hot and 36.27 dB at the fast, hot,
-  1.62 V crossing (aims 37.5 and 37 dB): the drawn stages' outputs carry
-  about 250 fF (NAUTA1) and 150 fF (NAUTA2) of wiring on the one-row plan of
-  these tables; the two-row plan now drawn halves it (122-128 and 74-79 fF) and
-  reads 37.07 dB at ff_hot (bench ac; tt 39.53, ss_cold 41.23), the tables to
-  be renewed by the next CI run (design notes).
+- **The chain's shape.** 11 MHz is 7.3-8.6 dB under 6 MHz (aim 15 dB); at
+  ss_cold 5 MHz reads 1.63 dB over 6 MHz and 7 MHz 1.86 dB under it (aim
+  1.5 dB); two attempts in the design notes.
 - **Hold slack.** 0.12 ns at the fast corner, near the flow's own 0.1 ns hold margin.
 - **ACC2 and the detector's own coupling (G6)** are still two couplings in a
   row: folding them was measured, not built.
-- **Not run on the band-pass chain:** `make modes`' supply ramp, late and
-  absent reference and 5 MHz small-input cases (last recorded on commit
-  7a09fc0); `make crossings` (the gain at the fast, hot, 1.62 V crossing above
-  is one bench at one crossing). Not run at all:
+- **Not run on the present circuit:** `make crossings` (only the gain at the
+  fast, hot, 1.62 V crossing, bench ac: 37.71 dB) and `make plots` (the
+  curves below are of the circuit named under each). Not run at all:
   mismatch samples of the whole macro (mismatch is run on the chain benches:
   psrr, stage); the whole macro at the crossings; the detector's and
   followers' own noise in the model. **Not drawn:** the bias, the AC
-  couplings, the output followers and the top (no floor plan of the whole
-  macro).
+  couplings (their bottom plates are estimated on their schematics), the
+  output followers and the top (no floor plan of the whole macro).
