@@ -292,7 +292,7 @@ stands in ``signoff/pending``.
        ff_hot, on the chain (sweeps/settle_margin.py against the
        sequencer's ready), and the whole macro's cases
      - closed: 0 of 32 range-end runs miss (settle 7.0-12.25 us, ready
-       6.9-12.1 us after it, outputs 0.81-1.17 V); code 00 at 126 mV on the
+       6.9-12.1 us after it, outputs 0.79-1.17 V); code 00 at 126 mV on the
        whole macro, ss_cold, settles at 7.5 us, ready 11.6 us after it
        (sweeps/modes-results.md)
    * - G3
@@ -327,7 +327,7 @@ stands in ``signoff/pending``.
        difference: vcm_ed buffered and the detector's replica tap matched
        (design notes)
      - ``make modes`` (range ends, and the whole macro at 0.16 mV, 7 MHz)
-     - closed: the bottoms settle at 9.25-12.25 us (ss_cold) and
+     - closed: the bottoms settle at 9.5-12.25 us (ss_cold) and
        7.0-10.75 us (ff_hot); the top code at 0.16 mV on the whole macro,
        ss_cold, 9.25 us, ready 9.9 us after it (sweeps/modes-results.md)
    * - G6

@@ -463,9 +463,9 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
 
 - **Range ends after the fixes (design review G2, G5).** With ACC0's own
   reference, vcm_ed's buffer, the matched replica tap and the followers'
-  wells together (`make modes`, sweeps/modes-results.md, commit acbb081's
-  circuits): 0 of 32 range-end runs on the chain miss an aim (settle
-  7.0-12.25 us, ready 6.9-12.1 us after it, outputs 0.81-1.17 V), and every
+  wells together (`make modes`, sweeps/modes-results.md, the circuits of
+  commit 84520f3): 0 of 32 range-end runs on the chain miss an aim (settle
+  7.0-12.25 us, ready 6.9-12.1 us after it, outputs 0.79-1.17 V), and every
   whole-macro case meets ready after settle (code 00 at 126 mV, ss_cold,
   7.5 us; the top code at 0.16 mV, ss_cold, 9.25 us). Together the fixes
   settle faster than each did alone on its own copy (a 1 mV carrier at
