@@ -317,7 +317,10 @@ stands in ``signoff/pending``.
        (tools/rowstats.py on the CI run's values.csv); the stage bench now
        reads L up to 30 MHz
      - rows stability, cm_gain, psrr; tools/rowstats.py
-     - see the datasheet's mismatch table
+     - stability, psrr and stage_split inside at every corner; cm_gain
+       outside at tt (+0.09 dB) and ff_hot (+0.12 dB) since ACC0's own
+       reference (G2) spreads NAUTA1's common-mode gain: open
+       (signoff/pending, design notes); see the datasheet's mismatch table
    * - G5
      - ready's margin was run at 1 mV; the top code's range starts at
        0.16 mV

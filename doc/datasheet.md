@@ -60,11 +60,12 @@ fixed-seed mismatch samples at each.
 
 ## Electrical characteristics
 
-Run: `.ci/run` in a fresh clone of commit cdd0d5e with CI=true and an empty
-HOME, on 8 cores (`signoff run` of each configuration in signoff/, all five
-ending SIGNOFF PASS; signoff/drosq.toml: 30 of 30 rows, the locked 28 and the
-two interferer rows, and 3 of 3 planted faults caught; 687 s). The commits
-after it change a Python reader (tests passed: 162) and the documents.
+Run: `.ci/run` in a fresh clone of commit 84520f3 with CI=true and an empty
+HOME, on 2 cores (`taskset -c 0,1`, with `make modes` running on the other
+six; `signoff run` of each configuration in signoff/, all five ending SIGNOFF
+PASS; signoff/drosq.toml: 30 of 30 rows, the locked 28 and the two
+interferer rows, and 3 of 3 planted faults caught; 1,705 s). The commits
+after it change the recorded sweeps' results and the documents.
 Source: extracted (see above) unless the row says otherwise. "Margin" is the
 distance from the worst figure to the limit.
 
@@ -74,20 +75,20 @@ Rows of the specification (locked):
 |---|---|---|---|---|---|---|
 | function_tt: wrong symbols at tt | 0 | 0 | - | tt | - | extracted |
 | function: wrong symbols | 0 | 0 | - | every corner | 0, 0, 0 | extracted |
-| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.093 deg | 9.9 deg | ss_cold | tt 0.056, ff_hot 0.046 | extracted |
-| settle: enable to the tone within 1 dB | <= 20 us | 11.0 us | 9.0 us | tt, ss_cold | ff_hot 10.75 | extracted |
-| ready_after_settle: ready's rise after settling | >= 0 us | 8.14 us | 8.14 us | tt | ss_cold 8.14, ff_hot 8.39 | extracted |
-| gain at 6 MHz, top code | >= 36 dB | 36.54 dB | 0.54 dB | ff_hot | tt 38.91, ss_cold 40.54 | extracted |
-| gain_steps (three steps, three corners) | 5-7 dB | 6.22 dB | 0.78 dB | ss_cold | 5.93 to 6.22 | extracted |
-| noise, input-referred at 6 MHz, source included (.noise) | <= 15 nV/rtHz | 13.94 | 1.06 | ff_hot | tt 12.26, ss_cold 11.00 | extracted |
-| psrr, 10 mV ripple at 6 MHz, 20 mismatch samples a corner | >= 30 dB | 57.4 dB | 27.4 dB | ss_cold, sample 14 | 57.4 to 71.8 | extracted |
-| psrr_stretch | >= 40 dB (stretch) | 57.4 dB | 17.4 dB | ss_cold, sample 14 | | extracted |
-| cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -1.05 dB | 1.05 dB | ss_cold, sample 9 | -1.95 to -1.05 | extracted |
-| stability: cross-coupled loop gain over 0.1-30 MHz with the ring-down guard, 20 samples a corner | <= 0.95 | 0.898 | 0.052 | ss_cold, sample 17 | 0.829 to 0.898 | extracted |
-| idd_active: after ready, top code, clock running | <= 300 uA | 229.2 uA | 70.8 uA | tt | | extracted |
-| idd_off: en low, clock running, reference excluded | <= 1 uA | 0.027 uA | 0.973 uA | ff_hot | | extracted |
-| model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.37 dB | 1.13 dB | tt | ss_cold 0.36, ff_hot 0.30 | model against extracted |
-| model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 5.99 % | 6.0 % | ss_cold | tt 5.27, ff_hot 4.82 | model |
+| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.066 deg | 9.9 deg | ss_cold | tt 0.066, ff_hot 0.048 | extracted |
+| settle: enable to the tone within 1 dB | <= 20 us | 7.25 us | 12.75 us | ss_cold | tt 7.0, ff_hot 7.0 | extracted |
+| ready_after_settle: ready's rise after settling | >= 0 us | 11.89 us | 11.89 us | ss_cold | tt 12.14, ff_hot 12.14 | extracted |
+| gain at 6 MHz, top code | >= 36 dB | 37.97 dB | 1.97 dB | ff_hot | tt 40.36, ss_cold 41.81 | extracted |
+| gain_steps (three steps, three corners) | 5-7 dB | 6.22 dB | 0.78 dB | ss_cold | 5.90 to 6.22 | extracted |
+| noise, input-referred at 6 MHz, source included (.noise) | <= 15 nV/rtHz | 13.98 | 1.02 | ff_hot | tt 12.33, ss_cold 11.10 | extracted |
+| psrr, 10 mV ripple at 6 MHz, 20 mismatch samples a corner | >= 30 dB | 56.1 dB | 26.1 dB | ss_cold, sample 4 | 56.1 to 84.1 | extracted |
+| psrr_stretch | >= 40 dB (stretch) | 56.1 dB | 16.1 dB | ss_cold, sample 4 | | extracted |
+| cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -0.20 dB | 0.20 dB | tt, sample 3 (NAUTA1) | -2.07 to -0.20 | extracted |
+| stability: cross-coupled loop gain over 0.1-30 MHz with the ring-down guard, 20 samples a corner | <= 0.95 | 0.903 | 0.047 | ss_cold, sample 4 | 0.832 to 0.903 | extracted |
+| idd_active: after ready, top code, clock running | <= 300 uA | 269.7 uA | 30.3 uA | tt | | extracted |
+| idd_off: en low, clock running, reference excluded | <= 1 uA | 0.028 uA | 0.972 uA | ff_hot | | extracted |
+| model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.38 dB | 1.12 dB | tt | ss_cold 0.34, ff_hot 0.33 | model against extracted |
+| model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 6.28 % | 5.7 % | ss_cold | tt 5.37, ff_hot 4.65 | model |
 | sequencer_bench: Icarus self-checking bench | 0 failures | 0 | - | - | - | RTL |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | - | - | - | RTL |
 | sequencer_setup: worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 6.60 ns | 6.60 ns | slow corner (an asynchronous input's 10 ns bound) | fast 7.55 | routed |
@@ -95,33 +96,33 @@ Rows of the specification (locked):
 | sequencer_route: routing DRC, antenna, unrouted | 0 | 0 | - | - | - | routed |
 
 The model's and the transistors' tone (bench model, steady tone after the
-chain's own start-up, 4 mV carrier at 7 MHz): tt 27.42 against 28.62 mV,
-ss_cold 29.48 against 30.74 mV, ff_hot 23.32 against 24.14 mV. The whole
-macro's tone in the symbols run: 28.07 mV (tt), 29.54 (ss_cold), 23.80
-(ff_hot); common rotation -12.1, -11.7, -12.7 deg.
+chain's own start-up, 4 mV carrier at 7 MHz): tt 29.79 against 31.13 mV,
+ss_cold 31.33 against 32.59 mV, ff_hot 26.14 against 27.14 mV. The whole
+macro's tone in the symbols run: 30.88 mV (tt), 32.29 (ss_cold), 26.88
+(ff_hot); common rotation -12.9, -12.7, -13.2 deg.
 
 The project's own rows (design review findings; signoff/drosq.toml and the
 drawn blocks' configurations):
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
-| interferer_function, interferer_phase: the chain, detector and followers beside a CW interferer 5 MHz below (1 MHz) and above (11 MHz) the 6 MHz signal, -4 dB SIR (G1) | 0 wrong; <= 10 deg | 0 wrong; 0.345 deg | 9.7 deg | ss_cold, 1 MHz | tt 0.14 / 0.07, ff_hot 0.08 / 0.06 | extracted |
-| ed_cm_rejection: 250 kHz common mode at the detector inputs against the envelope tone (R4) | >= 12 dB | 19.47 dB | 7.5 dB | ff_hot | extracted detector |
-| ed_cm_rejection_rclow: the same at ss, 1.62 V, -20 C, low passives | >= 12 dB | 18.26 dB | 6.3 dB | ss_cold_rclow (19.11 at 1.98 V) | extracted detector |
-| out_dc_high, out_dc_low: output DC level (R10) | 0.4-1.2 V | 1.187 V; 0.910 V | 0.013 V; 0.51 V | ss_cold; ff_hot | schematic followers, extracted detector |
-| sf_headroom: least drain-source voltage of the followers (R10) | >= 0.15 V | 0.433 V | 0.28 V | ss_cold | schematic |
+| interferer_function, interferer_phase: the chain, detector and followers beside a CW interferer 5 MHz below (1 MHz) and above (11 MHz) the 6 MHz signal, -4 dB SIR (G1) | 0 wrong; <= 10 deg | 0 wrong; 0.272 deg | 9.7 deg | ss_cold, 1 MHz | tt 0.12 / 0.10, ff_hot 0.08 / 0.13 | extracted |
+| ed_cm_rejection: 250 kHz common mode at the detector inputs against the envelope tone (R4) | >= 12 dB | 23.81 dB | 11.8 dB | ff_hot | extracted detector |
+| ed_cm_rejection_rclow: the same at ss, 1.62 V, -20 C, low passives | >= 12 dB | 20.91 dB | 8.9 dB | ss_cold_rclow (22.73 at 1.98 V) | extracted detector |
+| out_dc_high, out_dc_low: output DC level (R10) | 0.4-1.2 V | 1.018 V; 0.792 V | 0.18 V; 0.39 V | ss_cold; ff_hot | schematic followers, extracted detector |
+| sf_headroom: least drain-source voltage of the followers (R10) | >= 0.15 V | 0.602 V | 0.45 V | ss_cold | schematic |
 | por_slow_ramp: supply at which por_ok rises, 1 ms ramp (second review, case 1) | 1.0-1.55 V | 1.185 V (ff_hot) to 1.360 V (ss_cold) | 0.19 V | | schematic |
-| bias_ok_hysteresis (case 2) | >= 0.05 uA | 0.0885 uA | 0.039 uA | ss_cold | schematic |
-| stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.124 | 0.88 | ss_cold, sample 1 | extracted |
+| bias_ok_hysteresis (case 2) | >= 0.05 uA | 0.0894 uA | 0.039 uA | ss_cold | schematic |
+| stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.103 | 0.90 | ss_cold, sample 10 | extracted |
 | clock_pulse_past_ready: ready in the symbols bench before its clock turns smooth | <= 19.4 us | 19.14 us | 0.26 us | ss_cold | extracted |
 | idd_clock_pulse_past_ready: the same in the idd bench | <= 30.15 us | 29.14 us | 1.0 us | tt, ff_hot | extracted |
-| ed_tone: the detector alone, 0.3 V carrier (drosq_ed) | 75-110 mV | 85.4 mV | 10.4 mV | ff_hot (tt, ss_cold up to 93.7) | extracted (block) |
-| nauta1_gain: NAUTA1 alone at 6 MHz (drosq_nauta1) | 10.4-15.5 V/V | 11.15 V/V | 0.75 V/V | ff_hot (up to 13.45 at ss_cold) | extracted (block) |
-| nauta2_gain: NAUTA2 alone at 6 MHz (drosq_nauta2) | 8.9-12.7 V/V | 10.30 V/V | 1.40 V/V; 0.29 under the ceiling at ss_cold (12.41) | ff_hot | extracted (block) |
+| ed_tone: the detector alone, 0.3 V carrier (drosq_ed) | 75-110 mV | 85.0 mV | 10.0 mV | ff_hot (tt 89.9, ss_cold 93.5) | extracted (block) |
+| nauta1_gain: NAUTA1 alone at 6 MHz (drosq_nauta1) | 10.4-15.5 V/V | 11.47 V/V | 1.07 V/V | ff_hot (up to 14.01 at ss_cold) | extracted (block) |
+| nauta2_gain, nauta2_gain_ss_cold, nauta2_gain_ff_hot: NAUTA2 alone at 6 MHz (drosq_nauta2), a window a corner | 12.2-16.5, 13.0-17.6, 10.6-14.3 V/V | 14.33, 15.27, 12.44 V/V | 1.2-2.1 V/V | tt, ss_cold, ff_hot | extracted (block) |
 
-With the signal on, the outputs sit at 1.186 V at ss_cold (bench symbols),
-14 mV under the output-level ceiling; at the top of each code's input range at
-ss_cold they reach 1.22-1.28 V (`make modes`, below).
+With the signal on (bench symbols), the outputs sit at 1.015-1.049 V at
+ss_cold; at the top of each code's input range at ss_cold outp reaches
+1.10-1.17 V (`make modes`, below).
 
 ### The chain's shape, interferers (design review G1)
 
@@ -130,43 +131,44 @@ run above, extracted), and each against the 6 MHz gain:
 
 | | 1 MHz | 3 MHz | 5 MHz | 6 MHz | 7 MHz | 11 MHz |
 |---|---|---|---|---|---|---|
-| tt | 22.99 dB (-15.9) | 38.89 (-0.0) | 40.34 (+1.4) | 38.91 | 37.19 (-1.7) | 30.66 (-8.3) |
-| ss_cold | 25.91 (-14.6) | 41.99 (+1.4) | 42.32 (+1.8) | 40.54 | 38.61 (-1.9) | 31.76 (-8.8) |
-| ff_hot | 19.82 (-16.7) | 35.22 (-1.3) | 37.58 (+1.0) | 36.54 | 35.06 (-1.5) | 28.93 (-7.6) |
+| tt | 22.76 dB (-17.6) | 39.29 (-1.1) | 41.60 (+1.2) | 40.36 | 38.74 (-1.6) | 32.37 (-8.0) |
+| ss_cold | 25.58 (-16.2) | 42.29 (+0.5) | 43.44 (+1.6) | 41.81 | 39.96 (-1.9) | 33.19 (-8.6) |
+| ff_hot | 19.67 (-18.3) | 35.68 (-2.3) | 38.81 (+0.8) | 37.97 | 36.61 (-1.4) | 30.67 (-7.3) |
 
 The aims of the band-pass (1 and 11 MHz at least 15 dB under 6 MHz, 5 and
-7 MHz within 1.5 dB) are met at 1 MHz at tt and ff_hot (14.6 dB at ss_cold)
-and at 5 and 7 MHz at ff_hot only; 11 MHz is 7.6-8.8 dB under (signoff/pending).
+7 MHz within 1.5 dB) are met at 1 MHz at every corner and at 5 and 7 MHz at
+ff_hot (tt: 7 MHz 1.62 dB under); 11 MHz is 7.3-8.6 dB under (signoff/pending).
 With a CW interferer the phase error stays within 10 degrees at tt down to SIR
--18 dB with the interferer 5 MHz below and -20 dB with it 5 MHz above (the
-reference paper's receiver: -4 dB); the tone at -4 dB SIR is 27.1 mV (below)
-and 17.6 mV (above) against 28.1 mV without (`make interferer`,
-sweeps/interferer-results.md; extracted).
+-18 dB with the interferer 5 MHz below and -16 dB with it 5 MHz above (the
+reference paper's receiver: -4 dB; the aim: -10 dB); the tone at -4 dB SIR is
+29.6 mV (below) and 16.8 mV (above) (`make interferer` on commit acbb081's
+circuits, before the followers' last change, sweeps/interferer-results.md;
+extracted).
 
 ### Mismatch (design review G4)
 
 Each sampled row over its 20 fixed-seed samples at each corner (CI run above;
 tools/rowstats.py on its values.csv): mean, sigma, worst, and the mean plus or
-minus four sigma, which stays inside the limit everywhere.
+minus four sigma. The aim (design review G4: mean + 4 sigma inside the limit)
+is missed for cm_gain at tt and ff_hot: NAUTA1's input common mode now comes
+from ACC0's own reference, whose offset from NAUTA1's trip point spreads
+NAUTA1's common-mode gain (with ACC0 on NAUTA1's own replica, the stage bench
+at tt reads worst -1.43 dB over the same 20 samples; design notes).
 
 | row | corner | mean | sigma | worst | mean +- 4 sigma | limit |
 |---|---|---|---|---|---|---|
-| stability | tt | 0.860 | 0.0085 | 0.877 | 0.895 | <= 0.95 |
-| stability | ss_cold | 0.875 | 0.0104 | 0.898 | 0.917 | <= 0.95 |
-| stability | ff_hot | 0.840 | 0.0064 | 0.849 | 0.865 | <= 0.95 |
-| cm_gain | tt | -1.59 dB | 0.22 | -1.11 | -0.70 | <= 0 dB |
-| cm_gain | ss_cold | -1.57 dB | 0.25 | -1.05 | -0.59 | <= 0 dB |
-| cm_gain | ff_hot | -1.64 dB | 0.18 | -1.24 | -0.90 | <= 0 dB |
-| psrr | tt | 67.6 dB | 2.7 | 61.9 | 56.7 | >= 30 dB |
-| psrr | ss_cold | 65.7 dB | 4.2 | 57.4 | 48.8 | >= 30 dB |
-| psrr | ff_hot | 67.1 dB | 2.4 | 62.3 | 57.8 | >= 30 dB |
-| stage_split | tt | 0.045 | 0.026 | 0.113 | 0.149 | <= 1 |
-| stage_split | ss_cold | 0.048 | 0.028 | 0.124 | 0.162 | <= 1 |
-| stage_split | ff_hot | 0.040 | 0.023 | 0.099 | 0.132 | <= 1 |
-
-The loop gain now reads its largest value over 0.1-30 MHz (NAUTA1 at
-12-19 MHz, NAUTA2 at 30 MHz): the trade between loop gain, its spread and the
-6 MHz gain is in the design notes (band-pass chain).
+| stability | tt | 0.868 | 0.0082 | 0.885 | 0.901 | <= 0.95 |
+| stability | ss_cold | 0.884 | 0.0094 | 0.903 | 0.922 | <= 0.95 |
+| stability | ff_hot | 0.846 | 0.0073 | 0.859 | 0.875 | <= 0.95 |
+| cm_gain | tt | -1.39 dB | 0.37 | -0.20 | +0.09 (outside) | <= 0 dB |
+| cm_gain | ss_cold | -1.43 dB | 0.32 | -0.47 | -0.14 | <= 0 dB |
+| cm_gain | ff_hot | -1.38 dB | 0.38 | -0.21 | +0.12 (outside) | <= 0 dB |
+| psrr | tt | 75.5 dB | 5.8 | 66.8 | 52.5 | >= 30 dB |
+| psrr | ss_cold | 69.7 dB | 7.2 | 56.1 | 40.9 | >= 30 dB |
+| psrr | ff_hot | 76.1 dB | 5.3 | 68.4 | 54.8 | >= 30 dB |
+| stage_split | tt | 0.050 | 0.027 | 0.096 | 0.158 | <= 1 |
+| stage_split | ss_cold | 0.053 | 0.029 | 0.103 | 0.171 | <= 1 |
+| stage_split | ff_hot | 0.045 | 0.023 | 0.083 | 0.139 | <= 1 |
 
 ## Gain codes and input ranges
 
@@ -175,10 +177,10 @@ bench ac, and the gain sweep of `make plots`, sweeps/plots-results.md):
 
 | code g1 g0 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 11 | 38.91 dB | 40.54 dB | 36.54 dB |
-| 10 | 32.89 dB | 34.32 dB | 30.55 dB |
-| 01 | 26.90 dB | 28.39 dB | 24.57 dB |
-| 00 | 20.88 dB | 22.18 dB | 18.59 dB |
+| 11 | 40.36 dB | 41.81 dB | 37.97 dB |
+| 10 | 34.33 dB | 35.59 dB | 31.98 dB |
+| 01 | 28.38 dB | 29.70 dB | 26.02 dB |
+| 00 | 22.35 dB | 23.48 dB | 20.03 dB |
 
 Input range of each code at each corner: the lowest and highest carrier
 (differential peak EMF at 7 MHz, sidebands 6 dB below it) at which all eight

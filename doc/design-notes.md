@@ -474,6 +474,23 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   one of the two slow states that the other's trial still carried (not run
   apart).
 
+- **NAUTA1's common-mode gain spreads with ACC0's own reference (design
+  review G4).** CI run of commit 84520f3, stage bench, 20 samples a corner:
+  cm_gain worst -0.20 dB at tt (sample 3, NAUTA1), mean -1.39 dB, sigma
+  0.37 (the run before ACC0's reference: worst -1.11, sigma 0.22), so the mean
+  + 4 sigma reads +0.09 dB at tt and +0.12 at ff_hot, outside the aim; the
+  locked row (worst of the samples at most 0 dB) holds. Shown apart: the same
+  bench at tt with ACC0's resistors and switches back on NAUTA1's own replica
+  (vcm1) reads worst -1.43 dB over the same samples. Cause: the input common
+  mode now comes from a replica with its own rail source, well divider and
+  devices, whose random offset from NAUTA1's trip point moves every input
+  inverter's PMOS/NMOS balance (~1.5% of CM gain per mV, the stage's header);
+  NAUTA1's own replica shares its rail and well. Not mended: putting the
+  resistors back on vcm1 with only the fast-settle switches on the reference
+  would bring back the rail-replica loop at large inputs (band-pass chain,
+  mechanism (2)); a reference that matches better costs current at
+  NAUTA1's density. Open (signoff/pending).
+
 ## Detector, followers, bias
 
 - **Capacitive common-mode tap with a hold resistor** (found by calculation). The
