@@ -68,7 +68,7 @@ csp inp 0 1p
 csn inn 0 1p
 
 Xbias vdd vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
-Xacc0 vdd vss inp inn a0p a0n vbp1 fs fs_b drosq_acc_in
+Xacc0 vdd vss inp inn a0p a0n vcm1 vbp1 fs fs_b drosq_acc_in
 Xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b vdd vss fs fs_b drosq_nauta1
 Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 vdd vss g1 g1_b fs fs_b drosq_nauta2

@@ -31,7 +31,7 @@ Ven en vdd 0
 Vpon pon vdd 0
 Vponb pon_b 0 0
 Xbias vdd vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
-Xacc0 vdd vss inp inn a0p a0n vbp1 fs fs_b drosq_acc_in
+Xacc0 vdd vss inp inn a0p a0n vcm1 vbp1 fs fs_b drosq_acc_in
 Xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b hi lo fs fs_b drosq_nauta1
 Xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 Xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 hi lo g1 g1_b fs fs_b drosq_nauta2

@@ -20,7 +20,7 @@ xg1b g1 vss vss vdd vdd g1_b sky130_fd_sc_hd__inv_1
 xbias vdd vss ibias en pon pon_b vbp1 vbp2 vb_sf vbn_ed vcm_ed bias_ok por_ok drosq_bias
 
 * IF chain.  g0 steps NAUTA1 by 6 dB (sel6), g1 steps NAUTA2 by 12 dB (sel12).
-xacc0 vdd vss inp inn a0p a0n vbp1 fs fs_b drosq_acc_in
+xacc0 vdd vss inp inn a0p a0n vcm1 vbp1 fs fs_b drosq_acc_in
 xn1 vdd vss a0p a0n n1p n1n vbp1 vcm1 g0 g0_b vdd vss fs fs_b drosq_nauta1
 xacc1 vdd vss n1p n1n a1p a1n vcm2 fs fs_b drosq_acc
 xn2 vdd vss a1p a1n n2p n2n vbp2 vcm2 vdd vss g1 g1_b fs fs_b drosq_nauta2
