@@ -189,18 +189,14 @@ BENCH --corner CORNER` unless a note says otherwise.
   ac), on the one-row plan: the aims met by 0.13 and 0.36 dB. These runs were
   on the one-row plan; with the two-row plan the CI run's figures stand in the
   datasheet.
-- **Active current 229 to 270 uA (design review G3, G2).** The review asked
+- **Active current 229 to 254 uA (design review G3, G2).** The review asked
   that the active current at tt not rise above 229.3 uA unless these notes
-  say why. It rose by 40.5 uA (sweeps/currents.sp, tt): NAUTA2's rail 66 to
-  88 uA (+21.4 uA) for gain at 6 MHz on the drawn stages (above); ACC0's own
-  common-mode reference, 16 units from vbp1 (+15.8 uA), so that NAUTA1's
-  input bias comes up within fast-settle instead of through the rail-replica
-  loop (band-pass chain, the tops of the ranges); vcm_ed's buffer (+2 uA) and
-  the followers' well dividers (+0.1 uA) for settling at the bottoms of the
-  ranges and the output level. The row allows 300 uA. Not tried: a smaller
-  ACC0 reference (it must charge 2 x 26 pF by ~0.5 V within the 3 us of
-  fast-settle, ~9 uA on average); with 24 units instead of 16 the 4 mV case
-  at ss_cold settled 0.25 us sooner.
+  say why. It rose by 24.7 uA (bench idd, tt: 253.9 uA): NAUTA2's rail 66 to
+  88 uA (+21.4 uA, sweeps/currents.sp) for gain at 6 MHz on the drawn stages
+  (above); vcm_ed's buffer (+2 uA) for settling at the bottoms of the ranges;
+  the followers' well sinks (+2 uA) for the output level. ACC0's fast-settle
+  reference (16 uA) runs only while fs is high (3 us of each wake-up); with it
+  on all the time the active current read 269.7 uA. The row allows 300 uA.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
   Cause: NAUTA2's input capacitance, Miller included, changes with its code and
   loads NAUTA1's capacitance-limited output, so NAUTA1's gain rises as NAUTA2
@@ -474,22 +470,28 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   one of the two slow states that the other's trial still carried (not run
   apart).
 
-- **NAUTA1's common-mode gain spreads with ACC0's own reference (design
-  review G4).** CI run of commit 84520f3, stage bench, 20 samples a corner:
-  cm_gain worst -0.20 dB at tt (sample 3, NAUTA1), mean -1.39 dB, sigma
-  0.37 (the run before ACC0's reference: worst -1.11, sigma 0.22), so the mean
-  + 4 sigma reads +0.09 dB at tt and +0.12 at ff_hot, outside the aim; the
-  locked row (worst of the samples at most 0 dB) holds. Shown apart: the same
-  bench at tt with ACC0's resistors and switches back on NAUTA1's own replica
-  (vcm1) reads worst -1.43 dB over the same samples. Cause: the input common
-  mode now comes from a replica with its own rail source, well divider and
+- **NAUTA1's common-mode gain spread with ACC0's own reference (design
+  review G4), mended.** CI run of commit 84520f3 (ACC0's resistors and
+  switches both on its own reference, on all the time), stage bench, 20
+  samples a corner: cm_gain worst -0.20 dB at tt (sample 3, NAUTA1), mean
+  -1.39 dB, sigma 0.37 (before that reference: worst -1.11, sigma 0.22), so
+  the mean + 4 sigma read +0.09 dB at tt and +0.12 at ff_hot, outside the aim.
+  Shown apart: the same bench at tt with ACC0 back on NAUTA1's own replica
+  (vcm1) read worst -1.43 dB over the same samples. Cause: the input common
+  mode came from a replica with its own rail source, well divider and
   devices, whose random offset from NAUTA1's trip point moves every input
   inverter's PMOS/NMOS balance (~1.5% of CM gain per mV, the stage's header);
-  NAUTA1's own replica shares its rail and well. Not mended: putting the
-  resistors back on vcm1 with only the fast-settle switches on the reference
-  would bring back the rail-replica loop at large inputs (band-pass chain,
-  mechanism (2)); a reference that matches better costs current at
-  NAUTA1's density. Open (signoff/pending).
+  NAUTA1's own replica shares its rail and well. What the reference was
+  needed for is only the charge within fast-settle (the item before: vcm1 was
+  223 mV at the end of it). Fix: the bias resistors back on vcm1, the
+  fast-settle switches on the reference, and the reference's rail source
+  switched on by fs alone (a pfet on fs_b). Chain bench, ss_cold, tops of the
+  ranges at 126 mV: 7.0-9.25 us (vref on all the time: 7.25-7.5); stage
+  bench at tt, 20 samples: cm_gain worst -1.05 dB, mean -1.52, sigma 0.24,
+  mean + 4 sigma -0.55 dB; idd_active 253.9 uA at tt (bench idd; 269.7 with
+  the reference on all the time). With the resistors on vcm1 the
+  rail-replica loop is still there after fast-settle, but it now starts from
+  the settled level, and the tops settle as fast.
 
 ## Detector, followers, bias
 
