@@ -455,7 +455,9 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   most 0.07 dB, the steps by 0.01 dB, noise by 0.05 nV/rtHz and psrr by 0.03 dB
   (benches ac, noise, psrr, nominal, three corners); psrr worst of 20 samples a corner 58.8 dB
   (ss_cold). Bench stage at ss_cold, 20 samples, before -> after: cm_gain
-  worst -0.94 -> -0.77 dB, loop gain worst 0.908 -> 0.907.
+  worst -0.94 -> -0.77 dB, loop gain worst 0.908 -> 0.907. (Changed since:
+  the resistors went back to vcm1 and the reference runs only while fs is
+  high; see the item on NAUTA1's common-mode gain below.)
 
 - **Range ends after the fixes (design review G2, G5).** With ACC0's own
   reference, vcm_ed's buffer, the matched replica tap and the followers'
