@@ -243,18 +243,19 @@ sweeps/currents.sp):
 | block | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | drosq_bias (mirrors, replicas' references, vcm_ed's buffer, bias_ok, por_ok) | 17.5 uA | 16.9 uA | 18.8 uA |
-| ACC0 (its common-mode reference, 16 units from vbp1) | 15.8 uA | 15.0 uA | 16.1 uA |
+| ACC0 (its fast-settle reference, 16 units from vbp1, on only while fs is high) | 0 | 0 | 0.01 uA |
 | NAUTA1 (rail source, six inverters, replica) | 136.1 uA | 132.9 uA | 135.3 uA |
 | NAUTA2 (88 uA rail) | 86.5 uA | 81.3 uA | 86.3 uA |
 | detector (two tails) | 3.8 uA | 3.7 uA | 3.8 uA |
-| output followers (wells' dividers included) | 10.0 uA | 9.8 uA | 10.1 uA |
+| output followers (their well sinks take 1 uA each out of the 5 uA) | 10.0 uA | 9.8 uA | 10.1 uA |
 | ACC1, ACC2 | no device on vdd | | |
-| chain total | 269.7 uA | 259.7 uA | 270.4 uA |
+| chain total | 253.9 uA | 244.7 uA | 254.3 uA |
 
 Against the 229.2 uA of the previous release (tt): NAUTA2's rail 66 to 88 uA
-for gain at 6 MHz (design review G3), ACC0's reference for settling at the top
-of the ranges (G2), vcm_ed's buffer for settling at their bottom (G2, G5);
-design notes, band-pass chain and the one-row floor plan's items.
+for gain at 6 MHz (design review G3) and vcm_ed's buffer for settling at the
+bottoms of the ranges (G2, G5); ACC0's reference adds 16 uA for the 3 us of
+fast-settle only (design notes, band-pass chain and the one-row floor plan's
+items).
 
 The whole macro after ready, clock running (bench idd, extracted, CI run):
 229.2 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the

@@ -193,8 +193,9 @@ BENCH --corner CORNER` unless a note says otherwise.
   that the active current at tt not rise above 229.3 uA unless these notes
   say why. It rose by 24.7 uA (bench idd, tt: 253.9 uA): NAUTA2's rail 66 to
   88 uA (+21.4 uA, sweeps/currents.sp) for gain at 6 MHz on the drawn stages
-  (above); vcm_ed's buffer (+2 uA) for settling at the bottoms of the ranges;
-  the followers' well sinks (+2 uA) for the output level. ACC0's fast-settle
+  (above); drosq_bias +3.2 uA (14.3 to 17.5 uA: vcm_ed's buffer) for settling
+  at the bottoms of the ranges. The followers' well sinks take their 1 uA out
+  of the followers' own 5 uA sources, no supply current. ACC0's fast-settle
   reference (16 uA) runs only while fs is high (3 us of each wake-up); with it
   on all the time the active current read 269.7 uA. The row allows 300 uA.
 - **Middle gain step 4.4 dB** (code 10 to 01) at every corner, against 5..7 dB.
