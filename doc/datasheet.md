@@ -194,10 +194,10 @@ model's compression tables cover, not a failure; every high end here is one.
 
 | code | tt | ss_cold | ff_hot | transistors at the ends (worst error, low / high) |
 |---|---|---|---|---|
-| 11 | 0.16 mV to >= 16 mV | 0.16 to >= 63 mV | 0.20 to >= 16 mV | 0 wrong; at most 0.06 / 0.23 deg |
-| 10 | 0.32 to >= 100 mV | 0.32 to >= 100 mV | 0.32 to >= 100 mV | 0 wrong; at most 0.07 / 0.20 deg |
-| 01 | 0.20 to >= 63 mV | 0.16 to >= 79 mV | 0.20 to >= 63 mV | 0 wrong; at most 0.11 / 0.34 deg |
-| 00 | 0.32 to >= 100 mV | 0.32 to >= 100 mV | 0.40 to >= 126 mV | 0 wrong; at most 0.22 / 0.12 deg |
+| 11 | 0.16 mV to >= 16 mV | 0.16 to >= 126 mV | 0.20 to >= 25 mV | 0 wrong; at most 0.01 / 0.73 deg |
+| 10 | 0.32 to >= 126 mV | 0.32 to >= 126 mV | 0.32 to >= 50 mV | 0 wrong; at most 0.01 / 0.20 deg |
+| 01 | 0.20 to >= 126 mV | 0.16 to >= 126 mV | 0.20 to >= 79 mV | 0 wrong; at most 0.08 / 0.65 deg |
+| 00 | 0.32 to >= 126 mV | 0.32 to >= 126 mV | 0.40 to >= 126 mV | 0 wrong; at most 0.23 / 0.31 deg |
 
 The transistor chain decided every symbol at 100 mV (code 11) and 126 mV
 (the others) too, at ss_cold and ff_hot (`make modes`, range ends, below).
