@@ -280,10 +280,10 @@ stands in ``signoff/pending``.
        settles at 22.75 us and ready rises 3.6 us before it
      - S
      - the pair's slow state removed (0.3 us); ACC0's bias 282 to 74 kOhm
-       (2 us); ACC0's resistors and fast-settle switches on a common-mode
-       reference of their own (a replica of NAUTA1's inverters, 16 uA), so
-       NAUTA1's input bias comes up within fast-settle and no longer
-       through the rail-replica loop; vcm_ed buffered (it charges ACC2 and
+       (2 us); ACC0's fast-settle switches on a reference of their own (a
+       replica of NAUTA1's inverters, 16 uA while fs is high), so NAUTA1's
+       input bias comes up within fast-settle and the rail-replica loop
+       starts from the settled level; vcm_ed buffered (it charges ACC2 and
        the detector within fast-settle); the detector's replica tap matched
        to its gates' lag; the followers' wells forward-biased (0.6 x the
        output) so the largest inputs keep the outputs under 1.2 V. Each
@@ -291,9 +291,9 @@ stands in ``signoff/pending``.
      - ``make modes``: each code's range ends at 5 and 7 MHz, ss_cold and
        ff_hot, on the chain (sweeps/settle_margin.py against the
        sequencer's ready), and the whole macro's cases
-     - closed: 0 of 32 range-end runs miss (settle 7.0-12.25 us, ready
-       6.9-12.1 us after it, outputs 0.79-1.17 V); code 00 at 126 mV on the
-       whole macro, ss_cold, settles at 7.5 us, ready 11.6 us after it
+     - closed: 0 of 32 range-end runs miss (settle 7.0-12.5 us, ready
+       6.6-12.1 us after it, outputs 0.79-1.15 V); code 00 at 126 mV on the
+       whole macro, ss_cold, settles at 7.25 us, ready 11.9 us after it
        (sweeps/modes-results.md)
    * - G3
      - the gain row has 0.33 dB at ff_hot and 0.07 dB at the fast, hot,
@@ -330,9 +330,9 @@ stands in ``signoff/pending``.
        difference: vcm_ed buffered and the detector's replica tap matched
        (design notes)
      - ``make modes`` (range ends, and the whole macro at 0.16 mV, 7 MHz)
-     - closed: the bottoms settle at 9.5-12.25 us (ss_cold) and
+     - closed: the bottoms settle at 10.75-12.5 us (ss_cold) and
        7.0-10.75 us (ff_hot); the top code at 0.16 mV on the whole macro,
-       ss_cold, 9.25 us, ready 9.9 us after it (sweeps/modes-results.md)
+       ss_cold, 10.75 us, ready 8.4 us after it (sweeps/modes-results.md)
    * - G6
      - ACC2 and the detector's own 3 pF input coupling are two AC couplings
        in a row
@@ -391,7 +391,7 @@ stands in ``signoff/pending``.
      - rows clock_pulse_past_ready, idd_clock_pulse_past_ready;
        ``make modes``
      - closed as a decision; its condition (every case settled 2 us before
-       ready) is met (G2, G5: at least 6.9 us)
+       ready) is met (G2, G5: at least 6.6 us)
    * - P1
      - (found by the project's gain sweep, make plots) the chain peaks near
        600 kHz (48.6 dB at tt) and is 3 dB down at 2.5 MHz: the IF lies on

@@ -211,27 +211,27 @@ interferer; en, pon and fs from bench sources timed as the sequencer times
 them), against the sequencer's ready at 19.14 us from enable (`make modes`,
 sweeps/modes-results.md; extracted stages and detector). Aims (design review
 G2, G5): settle at most 16 us, ready at least 2 us after it, the outputs' DC
-within 0.4-1.2 V. All 32 runs meet all three (ready 6.9-12.1 us after
+within 0.4-1.2 V. All 32 runs meet all three (ready 6.6-12.1 us after
 settle).
 
 | case | ss_cold | ff_hot |
 |---|---|---|
-| code 11, 0.16 mV | 10.75 us (5 and 7 MHz) | 7.0 / 7.25 us (5 / 7 MHz) |
-| code 10, 0.32 mV | 10.75 us | 7.0-7.25 us |
-| codes 01 (0.16 mV) and 00 (0.32 mV), NAUTA2 at -12 dB (tone 14-83 uV) | 9.5 / 12.25 us | 10.5 / 10.75 us |
-| code 11 at 100 mV | 7.25 us; outp 1.16-1.17 V | 7.25 us; outp 0.91-0.92 V |
-| codes 10, 01, 00 at 126 mV | 7.25-7.5 us; outp 1.10-1.16 V | 7.0-7.25 us; outp 0.86-0.91 V |
+| code 11, 0.16 mV | 11.0 us (5 and 7 MHz) | 7.0 / 7.25 us (5 / 7 MHz) |
+| code 10, 0.32 mV | 11.0 us | 7.0-7.25 us |
+| codes 01 (0.16 mV) and 00 (0.32 mV), NAUTA2 at -12 dB (tone 13-84 uV) | 10.75 / 12.5 us | 10.5 / 10.75 us |
+| code 11 at 100 mV | 9.25 / 7.5 us; outp 1.14-1.15 V | 7.25 us; outp 0.90-0.91 V |
+| codes 10, 01, 00 at 126 mV | 7.0-7.5 us; outp 1.08-1.14 V | 7.0-7.25 us; outp 0.85-0.90 V |
 
 On the whole macro (`make modes`, extracted stages and detector, the rest
 schematic), every case met ready after settle: code 00 at 126 mV, 7 MHz,
-settles at 7.5 us (ss_cold) and 7.0 us (ff_hot), ready 11.6-12.1 us after
-it; the top code at 0.16 mV, 7 MHz, at 9.25 and 7.25 us, ready 9.9 and
+settles at 7.25 us (ss_cold) and 7.0 us (ff_hot), ready 11.9-12.1 us after
+it; the top code at 0.16 mV, 7 MHz, at 10.75 and 7.25 us, ready 8.4 and
 11.9 us after it; a 1 mV carrier at 5 and 7 MHz at 7.0-7.5 us; a 10 us
 supply ramp and a reference 10 us late leave ready 11.2-14.9 us after the
 tone settles, and with no reference ready never rises. How the slow states
-went (ACC0's own reference, vcm_ed's buffer, the detector's matched replica
-tap, the followers' wells): design notes, band-pass chain and detector
-sections.
+went (ACC0's fast-settle reference, vcm_ed's buffer, the detector's matched
+replica tap, the followers' wells): design notes, band-pass chain and
+detector sections.
 
 ## Supply current
 

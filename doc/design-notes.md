@@ -460,41 +460,18 @@ gain (source EMF to detector input, top code) from an `ac dec 40` sweep.
   the resistors went back to vcm1 and the reference runs only while fs is
   high; see the item on NAUTA1's common-mode gain below.)
 
-- **Range ends after the fixes (design review G2, G5).** With ACC0's own
-  reference, vcm_ed's buffer, the matched replica tap and the followers'
-  wells together (`make modes`, sweeps/modes-results.md, the circuits of
-  commit 84520f3): 0 of 32 range-end runs on the chain miss an aim (settle
-  7.0-12.25 us, ready 6.9-12.1 us after it, outputs 0.79-1.17 V), and every
+- **Range ends after the fixes (design review G2, G5).** With ACC0's
+  fast-settle reference, vcm_ed's buffer, the matched replica tap and the
+  followers' wells together (`make modes`, sweeps/modes-results.md, commit
+  9e70acd): 0 of 32 range-end runs on the chain miss an aim (settle
+  7.0-12.5 us, ready 6.6-12.1 us after it, outputs 0.79-1.15 V), and every
   whole-macro case meets ready after settle (code 00 at 126 mV, ss_cold,
-  7.5 us; the top code at 0.16 mV, ss_cold, 9.25 us). Together the fixes
+  7.25 us; the top code at 0.16 mV, ss_cold, 10.75 us). Together the fixes
   settle faster than each did alone on its own copy (a 1 mV carrier at
   7 MHz, ss_cold, whole macro: 7.5 us, against 11.25 us before them; the
   4 mV case read 11.25-11.5 us with either fix alone): likely each removed
   one of the two slow states that the other's trial still carried (not run
   apart).
-
-- **NAUTA1's common-mode gain spread with ACC0's own reference (design
-  review G4), mended.** CI run of commit 84520f3 (ACC0's resistors and
-  switches both on its own reference, on all the time), stage bench, 20
-  samples a corner: cm_gain worst -0.20 dB at tt (sample 3, NAUTA1), mean
-  -1.39 dB, sigma 0.37 (before that reference: worst -1.11, sigma 0.22), so
-  the mean + 4 sigma read +0.09 dB at tt and +0.12 at ff_hot, outside the aim.
-  Shown apart: the same bench at tt with ACC0 back on NAUTA1's own replica
-  (vcm1) read worst -1.43 dB over the same samples. Cause: the input common
-  mode came from a replica with its own rail source, well divider and
-  devices, whose random offset from NAUTA1's trip point moves every input
-  inverter's PMOS/NMOS balance (~1.5% of CM gain per mV, the stage's header);
-  NAUTA1's own replica shares its rail and well. What the reference was
-  needed for is only the charge within fast-settle (the item before: vcm1 was
-  223 mV at the end of it). Fix: the bias resistors back on vcm1, the
-  fast-settle switches on the reference, and the reference's rail source
-  switched on by fs alone (a pfet on fs_b). Chain bench, ss_cold, tops of the
-  ranges at 126 mV: 7.0-9.25 us (vref on all the time: 7.25-7.5); stage
-  bench at tt, 20 samples: cm_gain worst -1.05 dB, mean -1.52, sigma 0.24,
-  mean + 4 sigma -0.55 dB; idd_active 253.9 uA at tt (bench idd; 269.7 with
-  the reference on all the time). With the resistors on vcm1 the
-  rail-replica loop is still there after fast-settle, but it now starts from
-  the settled level, and the tops settle as fast.
 
 ## Detector, followers, bias
 
