@@ -317,10 +317,11 @@ stands in ``signoff/pending``.
        (tools/rowstats.py on the CI run's values.csv); the stage bench now
        reads L up to 30 MHz
      - rows stability, cm_gain, psrr; tools/rowstats.py
-     - stability, psrr and stage_split inside at every corner; cm_gain
-       outside at tt (+0.09 dB) and ff_hot (+0.12 dB) since ACC0's own
-       reference (G2) spreads NAUTA1's common-mode gain: open
-       (signoff/pending, design notes); see the datasheet's mismatch table
+     - closed: mean + 4 sigma inside at every corner (worst: stability
+       0.941 at ss_cold, cm_gain -0.45 dB at ss_cold, psrr 46.2 dB at
+       ss_cold; CI run of 9e70acd). A common-mode reference of ACC0's own
+       had spread NAUTA1's cm_gain to +0.12 dB; its resistors are back on
+       NAUTA1's replica (design notes); see the datasheet's mismatch table
    * - G5
      - ready's margin was run at 1 mV; the top code's range starts at
        0.16 mV

@@ -60,12 +60,13 @@ fixed-seed mismatch samples at each.
 
 ## Electrical characteristics
 
-Run: `.ci/run` in a fresh clone of commit 84520f3 with CI=true and an empty
-HOME, on 2 cores (`taskset -c 0,1`, with `make modes` running on the other
-six; `signoff run` of each configuration in signoff/, all five ending SIGNOFF
-PASS; signoff/drosq.toml: 30 of 30 rows, the locked 28 and the two
-interferer rows, and 3 of 3 planted faults caught; 1,705 s). The commits
-after it change the recorded sweeps' results and the documents.
+Run: `.ci/run` in a fresh clone of commit 9e70acd with CI=true and an empty
+HOME, on 2 cores (`taskset -c 0,1`, with `make modes` and `make plots`
+running on other cores part of the time; `signoff run` of each configuration
+in signoff/, all five ending SIGNOFF PASS; signoff/drosq.toml: 30 of 30 rows,
+the locked 28 and the two interferer rows, and 3 of 3 planted faults caught;
+1,497 s). The commits after it change the recorded sweeps' results and the
+documents; the README names the 8-core run of the last of them.
 Source: extracted (see above) unless the row says otherwise. "Margin" is the
 distance from the worst figure to the limit.
 
@@ -75,20 +76,20 @@ Rows of the specification (locked):
 |---|---|---|---|---|---|---|
 | function_tt: wrong symbols at tt | 0 | 0 | - | tt | - | extracted |
 | function: wrong symbols | 0 | 0 | - | every corner | 0, 0, 0 | extracted |
-| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.066 deg | 9.9 deg | ss_cold | tt 0.066, ff_hot 0.048 | extracted |
+| phase_error: worst symbol phase error after one common rotation (1 MHz offset, 90-degree step) | <= 10 deg | 0.066 deg | 9.9 deg | tt | ss_cold 0.063, ff_hot 0.050 | extracted |
 | settle: enable to the tone within 1 dB | <= 20 us | 7.25 us | 12.75 us | ss_cold | tt 7.0, ff_hot 7.0 | extracted |
 | ready_after_settle: ready's rise after settling | >= 0 us | 11.89 us | 11.89 us | ss_cold | tt 12.14, ff_hot 12.14 | extracted |
-| gain at 6 MHz, top code | >= 36 dB | 37.97 dB | 1.97 dB | ff_hot | tt 40.36, ss_cold 41.81 | extracted |
+| gain at 6 MHz, top code | >= 36 dB | 37.92 dB | 1.92 dB | ff_hot | tt 40.37, ss_cold 41.88 | extracted |
 | gain_steps (three steps, three corners) | 5-7 dB | 6.22 dB | 0.78 dB | ss_cold | 5.90 to 6.22 | extracted |
-| noise, input-referred at 6 MHz, source included (.noise) | <= 15 nV/rtHz | 13.98 | 1.02 | ff_hot | tt 12.33, ss_cold 11.10 | extracted |
-| psrr, 10 mV ripple at 6 MHz, 20 mismatch samples a corner | >= 30 dB | 56.1 dB | 26.1 dB | ss_cold, sample 4 | 56.1 to 84.1 | extracted |
-| psrr_stretch | >= 40 dB (stretch) | 56.1 dB | 16.1 dB | ss_cold, sample 4 | | extracted |
-| cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -0.20 dB | 0.20 dB | tt, sample 3 (NAUTA1) | -2.07 to -0.20 | extracted |
-| stability: cross-coupled loop gain over 0.1-30 MHz with the ring-down guard, 20 samples a corner | <= 0.95 | 0.903 | 0.047 | ss_cold, sample 4 | 0.832 to 0.903 | extracted |
-| idd_active: after ready, top code, clock running | <= 300 uA | 269.7 uA | 30.3 uA | tt | | extracted |
+| noise, input-referred at 6 MHz, source included (.noise) | <= 15 nV/rtHz | 14.02 | 0.98 | ff_hot | tt 12.32, ss_cold 11.05 | extracted |
+| psrr, 10 mV ripple at 6 MHz, 20 mismatch samples a corner | >= 30 dB | 61.4 dB | 31.4 dB | ss_cold, sample 9 | 61.4 to 84.3 | extracted |
+| psrr_stretch | >= 40 dB (stretch) | 61.4 dB | 21.4 dB | ss_cold, sample 9 | | extracted |
+| cm_gain of each stage at its own operating point, 20 samples a corner | <= 0 dB | -0.93 dB | 0.93 dB | ss_cold, sample 19 | -2.07 to -0.93 | extracted |
+| stability: cross-coupled loop gain over 0.1-30 MHz with the ring-down guard, 20 samples a corner | <= 0.95 | 0.900 | 0.050 | ss_cold, sample 9 | 0.822 to 0.900 | extracted |
+| idd_active: after ready, top code, clock running | <= 300 uA | 253.9 uA | 46.1 uA | tt | | extracted |
 | idd_off: en low, clock running, reference excluded | <= 1 uA | 0.028 uA | 0.972 uA | ff_hot | | extracted |
-| model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.38 dB | 1.12 dB | tt | ss_cold 0.34, ff_hot 0.33 | model against extracted |
-| model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 6.28 % | 5.7 % | ss_cold | tt 5.37, ff_hot 4.65 | model |
+| model_agreement: model against transistors on the 250 kHz tone | <= 1.5 dB | 0.38 dB | 1.12 dB | tt | ss_cold 0.33, ff_hot 0.33 | model against extracted |
+| model_evm: RRC 0.5, +-1 MHz drift, -110 dBc/Hz at 1 MHz | <= 12 % (stretch) | 6.33 % | 5.7 % | ss_cold | tt 5.39, ff_hot 4.65 | model |
 | sequencer_bench: Icarus self-checking bench | 0 failures | 0 | - | - | - | RTL |
 | sequencer_reset: unknown outputs after reset | 0 | 0 | - | - | - | RTL |
 | sequencer_setup: worst setup slack, slow and fast corners, 5% derate | >= 0 ns | 6.60 ns | 6.60 ns | slow corner (an asynchronous input's 10 ns bound) | fast 7.55 | routed |
@@ -96,9 +97,9 @@ Rows of the specification (locked):
 | sequencer_route: routing DRC, antenna, unrouted | 0 | 0 | - | - | - | routed |
 
 The model's and the transistors' tone (bench model, steady tone after the
-chain's own start-up, 4 mV carrier at 7 MHz): tt 29.79 against 31.13 mV,
-ss_cold 31.33 against 32.59 mV, ff_hot 26.14 against 27.14 mV. The whole
-macro's tone in the symbols run: 30.88 mV (tt), 32.29 (ss_cold), 26.88
+chain's own start-up, 4 mV carrier at 7 MHz): tt 29.77 against 31.09 mV,
+ss_cold 31.42 against 32.64 mV, ff_hot 26.01 against 27.01 mV. The whole
+macro's tone in the symbols run: 30.83 mV (tt), 32.29 (ss_cold), 26.75
 (ff_hot); common rotation -12.9, -12.7, -13.2 deg.
 
 The project's own rows (design review findings; signoff/drosq.toml and the
@@ -106,14 +107,14 @@ drawn blocks' configurations):
 
 | row | limit | worst figure | margin | where | source |
 |---|---|---|---|---|---|
-| interferer_function, interferer_phase: the chain, detector and followers beside a CW interferer 5 MHz below (1 MHz) and above (11 MHz) the 6 MHz signal, -4 dB SIR (G1) | 0 wrong; <= 10 deg | 0 wrong; 0.272 deg | 9.7 deg | ss_cold, 1 MHz | tt 0.12 / 0.10, ff_hot 0.08 / 0.13 | extracted |
+| interferer_function, interferer_phase: the chain, detector and followers beside a CW interferer 5 MHz below (1 MHz) and above (11 MHz) the 6 MHz signal, -4 dB SIR (G1) | 0 wrong; <= 10 deg | 0 wrong; 0.268 deg | 9.7 deg | ss_cold, 1 MHz | tt 0.12 / 0.10, ff_hot 0.08 / 0.13 | extracted |
 | ed_cm_rejection: 250 kHz common mode at the detector inputs against the envelope tone (R4) | >= 12 dB | 23.81 dB | 11.8 dB | ff_hot | extracted detector |
 | ed_cm_rejection_rclow: the same at ss, 1.62 V, -20 C, low passives | >= 12 dB | 20.91 dB | 8.9 dB | ss_cold_rclow (22.73 at 1.98 V) | extracted detector |
 | out_dc_high, out_dc_low: output DC level (R10) | 0.4-1.2 V | 1.018 V; 0.792 V | 0.18 V; 0.39 V | ss_cold; ff_hot | schematic followers, extracted detector |
 | sf_headroom: least drain-source voltage of the followers (R10) | >= 0.15 V | 0.602 V | 0.45 V | ss_cold | schematic |
 | por_slow_ramp: supply at which por_ok rises, 1 ms ramp (second review, case 1) | 1.0-1.55 V | 1.185 V (ff_hot) to 1.360 V (ss_cold) | 0.19 V | | schematic |
 | bias_ok_hysteresis (case 2) | >= 0.05 uA | 0.0894 uA | 0.039 uA | ss_cold | schematic |
-| stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.103 | 0.90 | ss_cold, sample 10 | extracted |
+| stage_split: each stage's untrimmed output split over half its 1 dB swing, 20 samples a corner (D1) | <= 1 | 0.112 | 0.89 | ss_cold, sample 15 | extracted |
 | clock_pulse_past_ready: ready in the symbols bench before its clock turns smooth | <= 19.4 us | 19.14 us | 0.26 us | ss_cold | extracted |
 | idd_clock_pulse_past_ready: the same in the idd bench | <= 30.15 us | 29.14 us | 1.0 us | tt, ff_hot | extracted |
 | ed_tone: the detector alone, 0.3 V carrier (drosq_ed) | 75-110 mV | 85.0 mV | 10.0 mV | ff_hot (tt 89.9, ss_cold 93.5) | extracted (block) |
@@ -131,9 +132,9 @@ run above, extracted), and each against the 6 MHz gain:
 
 | | 1 MHz | 3 MHz | 5 MHz | 6 MHz | 7 MHz | 11 MHz |
 |---|---|---|---|---|---|---|
-| tt | 22.76 dB (-17.6) | 39.29 (-1.1) | 41.60 (+1.2) | 40.36 | 38.74 (-1.6) | 32.37 (-8.0) |
-| ss_cold | 25.58 (-16.2) | 42.29 (+0.5) | 43.44 (+1.6) | 41.81 | 39.96 (-1.9) | 33.19 (-8.6) |
-| ff_hot | 19.67 (-18.3) | 35.68 (-2.3) | 38.81 (+0.8) | 37.97 | 36.61 (-1.4) | 30.67 (-7.3) |
+| tt | 22.78 dB (-17.6) | 39.30 (-1.1) | 41.61 (+1.2) | 40.37 | 38.75 (-1.6) | 32.38 (-8.0) |
+| ss_cold | 25.72 (-16.2) | 42.41 (+0.5) | 43.52 (+1.6) | 41.88 | 40.02 (-1.9) | 33.26 (-8.6) |
+| ff_hot | 19.57 (-18.4) | 35.60 (-2.3) | 38.76 (+0.8) | 37.92 | 36.57 (-1.4) | 30.62 (-7.3) |
 
 The aims of the band-pass (1 and 11 MHz at least 15 dB under 6 MHz, 5 and
 7 MHz within 1.5 dB) are met at 1 MHz at every corner and at 5 and 7 MHz at
@@ -149,26 +150,25 @@ extracted).
 
 Each sampled row over its 20 fixed-seed samples at each corner (CI run above;
 tools/rowstats.py on its values.csv): mean, sigma, worst, and the mean plus or
-minus four sigma. The aim (design review G4: mean + 4 sigma inside the limit)
-is missed for cm_gain at tt and ff_hot: NAUTA1's input common mode now comes
-from ACC0's own reference, whose offset from NAUTA1's trip point spreads
-NAUTA1's common-mode gain (with ACC0 on NAUTA1's own replica, the stage bench
-at tt reads worst -1.43 dB over the same 20 samples; design notes).
+minus four sigma, which stays inside the limit everywhere (design review G4).
+With ACC0's bias resistors on a reference of its own the common-mode gain had
+spread to mean + 4 sigma +0.12 dB; they are back on NAUTA1's replica (design
+notes).
 
 | row | corner | mean | sigma | worst | mean +- 4 sigma | limit |
 |---|---|---|---|---|---|---|
-| stability | tt | 0.868 | 0.0082 | 0.885 | 0.901 | <= 0.95 |
-| stability | ss_cold | 0.884 | 0.0094 | 0.903 | 0.922 | <= 0.95 |
-| stability | ff_hot | 0.846 | 0.0073 | 0.859 | 0.875 | <= 0.95 |
-| cm_gain | tt | -1.39 dB | 0.37 | -0.20 | +0.09 (outside) | <= 0 dB |
-| cm_gain | ss_cold | -1.43 dB | 0.32 | -0.47 | -0.14 | <= 0 dB |
-| cm_gain | ff_hot | -1.38 dB | 0.38 | -0.21 | +0.12 (outside) | <= 0 dB |
-| psrr | tt | 75.5 dB | 5.8 | 66.8 | 52.5 | >= 30 dB |
-| psrr | ss_cold | 69.7 dB | 7.2 | 56.1 | 40.9 | >= 30 dB |
-| psrr | ff_hot | 76.1 dB | 5.3 | 68.4 | 54.8 | >= 30 dB |
-| stage_split | tt | 0.050 | 0.027 | 0.096 | 0.158 | <= 1 |
-| stage_split | ss_cold | 0.053 | 0.029 | 0.103 | 0.171 | <= 1 |
-| stage_split | ff_hot | 0.045 | 0.023 | 0.083 | 0.139 | <= 1 |
+| stability | tt | 0.867 | 0.0127 | 0.885 | 0.918 | <= 0.95 |
+| stability | ss_cold | 0.882 | 0.0147 | 0.900 | 0.941 | <= 0.95 |
+| stability | ff_hot | 0.845 | 0.0105 | 0.862 | 0.887 | <= 0.95 |
+| cm_gain | tt | -1.52 dB | 0.24 | -1.06 | -0.55 | <= 0 dB |
+| cm_gain | ss_cold | -1.51 dB | 0.27 | -0.93 | -0.45 | <= 0 dB |
+| cm_gain | ff_hot | -1.57 dB | 0.20 | -1.23 | -0.77 | <= 0 dB |
+| psrr | tt | 75.3 dB | 5.2 | 67.4 | 54.6 | >= 30 dB |
+| psrr | ss_cold | 68.5 dB | 5.6 | 61.4 | 46.2 | >= 30 dB |
+| psrr | ff_hot | 76.1 dB | 4.9 | 68.4 | 56.4 | >= 30 dB |
+| stage_split | tt | 0.056 | 0.028 | 0.107 | 0.166 | <= 1 |
+| stage_split | ss_cold | 0.060 | 0.030 | 0.112 | 0.178 | <= 1 |
+| stage_split | ff_hot | 0.050 | 0.025 | 0.100 | 0.152 | <= 1 |
 
 ## Gain codes and input ranges
 
@@ -177,10 +177,10 @@ bench ac, and the gain sweep of `make plots`, sweeps/plots-results.md):
 
 | code g1 g0 | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 11 | 40.36 dB | 41.81 dB | 37.97 dB |
-| 10 | 34.33 dB | 35.59 dB | 31.98 dB |
-| 01 | 28.38 dB | 29.70 dB | 26.02 dB |
-| 00 | 22.35 dB | 23.48 dB | 20.03 dB |
+| 11 | 40.37 dB | 41.88 dB | 37.92 dB |
+| 10 | 34.34 dB | 35.67 dB | 31.93 dB |
+| 01 | 28.39 dB | 29.77 dB | 25.98 dB |
+| 00 | 22.36 dB | 23.56 dB | 19.98 dB |
 
 Input range of each code at each corner: the lowest and highest carrier
 (differential peak EMF at 7 MHz, sidebands 6 dB below it) at which all eight
