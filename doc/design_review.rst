@@ -271,10 +271,11 @@ stands in ``signoff/pending``.
        below and above at -4 dB SIR, every corner); ``make interferer``
        (SIR swept at tt, sweeps/interferer-results.md); bench ac prints the
        gain at 1, 3, 5, 7 and 11 MHz
-     - closed for the rows, extracted stages: 0.08-0.85 deg at the three
-       corners; 1 MHz 15.4-17.3 dB under 6 MHz. Aims open (signoff/pending):
-       11 MHz 7-9 dB under 6 MHz (aim 15), 7 MHz 1.3-1.8 dB under it (aim
-       1.5)
+     - closed for the rows, extracted stages: 0.08-0.27 deg at the three
+       corners (CI run of 9e70acd); 1 MHz 16.2-18.4 dB under 6 MHz; within
+       10 deg down to SIR -18 dB below and -16 dB above at tt (aim -10 dB).
+       Aims open (signoff/pending): 11 MHz 7.3-8.6 dB under 6 MHz (aim 15),
+       at ss_cold 5 MHz 1.64 dB over it and 7 MHz 1.86 dB under it (aim 1.5)
    * - G2
      - large inputs overshoot and settle slowly: code 00 at 60 mV, ss_cold,
        settles at 22.75 us and ready rises 3.6 us before it
@@ -307,8 +308,10 @@ stands in ``signoff/pending``.
        plates estimated on their schematics (-0.56 dB); design notes
      - row gain at every corner; ``make crossings``; bench ac at the
        ff_hot_lv crossing
-     - aims met on the schematic couplings' estimates: see the datasheet's
-       gain row (CI run) and the crossing (design notes)
+     - closed: 37.92 dB at ff_hot (CI run of 9e70acd; tt 40.37, ss_cold
+       41.88), 37.71 dB at the fast, hot, 1.62 V crossing (bench ac), with
+       the undrawn couplings' bottom plates estimated; active current 253.9
+       uA at tt (design notes say why it rose)
    * - G4
      - the mismatch rows are met on the worst of 20 samples with the limit
        close: NAUTA1's loop gain at ss_cold mean 0.879, sigma 0.023
