@@ -285,14 +285,15 @@ sweeps/plots-results.md; extracted, as each footnote says).
 ![gain against frequency](drosq_gain.png)
 
 Gain against frequency at the four codes (tt) and the top code at ss_cold and
-ff_hot. The chain is a band-pass: at tt it peaks at 40.8 dB near 4.3 MHz, 3 dB
-down at 2.7 and 6.6 MHz (ss_cold 2.6-6.1 MHz, ff_hot 2.9-7.2 MHz; the
-run's footnote names it).
+ff_hot. The chain is a band-pass: at tt it peaks at 41.9 dB, 3 dB down at 2.9
+and 6.9 MHz (ss_cold 44.2 dB, 2.7-6.4 MHz; ff_hot 38.8 dB, 3.1-7.5 MHz;
+`make plots` on commit be46751, the present circuits; the run's footnote
+names it).
 
 ![symbol phases](drosq_phases.png) ![start-up](drosq_startup.png)
 
 The eight symbols at tt after the common rotation, and the start-up with ready
-(bench symbols at tt, `make plots` on commit 4be29b8, the band-pass chain
+(bench symbols at tt, `make plots` on commit be46751, the present circuits
 with the routed sequencer; extracted; sweeps/plots-results.md).
 
 ![tone against input level](drosq_tone.png)
@@ -300,8 +301,8 @@ with the routed sequencer; extracted; sweeps/plots-results.md).
 The 250 kHz output tone against the input carrier at each gain code, at tt:
 the model's line (model/drosq_model.py fitted at each code; solid over the
 code's input range) and the transistor chain's points at each range's ends
-(`make ranges` on commit 89bc186, its tt run; sweeps/ranges-tone.csv; model,
-with extracted transistor points).
+(`make ranges` on commit 21f3c31's circuits, its tt run; sweeps/ranges-tone.csv;
+model, with extracted transistor points).
 In the small-signal region the codes sit 12 and 24 dB apart, the square of
 the 6 and 12 dB gain steps; at the rows' 4 mV carrier the top code is well
 into compression.
@@ -319,8 +320,10 @@ signoff/pending):
 - **ACC2 and the detector's own coupling (G6)** are still two couplings in a
   row: folding them was measured, not built.
 - **Not run on the present circuit:** `make crossings` (only the gain at the
-  fast, hot, 1.62 V crossing, bench ac: 37.71 dB) and `make plots` (the
-  curves below are of the circuit named under each). Not run at all:
+  fast, hot, 1.62 V crossing, bench ac: 37.71 dB, on the circuits before
+  ACC0's last change, which moves no AC figure); `make interferer` was run on
+  commit acbb081's circuits, before the followers' and ACC0's last changes.
+  Not run at all:
   mismatch samples of the whole macro (mismatch is run on the chain benches:
   psrr, stage); the whole macro at the crossings; the detector's and
   followers' own noise in the model. **Not drawn:** the bias, the AC
