@@ -321,7 +321,7 @@ signoff/pending):
   row: folding them was measured, not built.
 - **Not run on the present circuit:** `make crossings` (only the gain at the
   fast, hot, 1.62 V crossing, bench ac: 37.71 dB, on the circuits before
-  ACC0's last change, which moves no AC figure); `make interferer` was run on
+  ACC0's last change, which moved the gain at ff_hot by 0.05 dB); `make interferer` was run on
   commit acbb081's circuits, before the followers' and ACC0's last changes.
   Not run at all:
   mismatch samples of the whole macro (mismatch is run on the chain benches:
