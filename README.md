@@ -38,8 +38,10 @@ the clock.
 Drawn blocks (Magic Tcl from the kit's device generators, `layout/`; DRC clean
 and LVS matched by `signoff run` on their own configurations; every bench
 simulates their extracted netlists): the detector drosq_ed (11,251 um2), NAUTA1
-(63,022 um2) and NAUTA2 (39,359 um2), each on a two-row floor plan. The bias, the AC couplings, the output
-followers and the top are schematics with estimated wire loads.
+(63,022 um2) and NAUTA2 (39,359 um2), each on a two-row floor plan. The bias,
+the AC couplings, the output followers and the top are schematics with
+estimated wire loads (the couplings with their MIMs' bottom plates
+estimated).
 
 ![NAUTA1](doc/drosq_nauta1_layout.png) ![NAUTA2](doc/drosq_nauta2_layout.png) ![detector](doc/drosq_ed_layout.png)
 
@@ -49,8 +51,8 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with its
 figure, limit, margin, worst corner and sample, and its source (model,
 schematic or extracted), the gain codes' input ranges, the pins, the supply
 current per block, the drawn blocks' areas and the main curves. The table
-below follows it: `.ci/run` in a fresh clone of commit cdd0d5e (CI=true, an
-empty HOME, 8 cores; every configuration in signoff/ ended SIGNOFF PASS, and
+below follows it: `.ci/run` in a fresh clone of commit 9e70acd (CI=true, an
+empty HOME, 2 cores; every configuration in signoff/ ended SIGNOFF PASS, and
 signoff/drosq.toml met 30 of 30 rows, the locked 28 and the two interferer
 rows, and caught 3 of 3 planted faults), with NAUTA1, NAUTA2 and the
 detector simulated from their extracted layouts, the bias, AC couplings,
@@ -63,69 +65,57 @@ over 20 fixed-seed mismatch samples at each.
 | row | worst figure | limit | source |
 |---|---|---|---|
 | function_tt, function | 0 wrong symbols at every corner | 0 | extracted |
-| phase_error | 0.093 deg (ss_cold) | <= 10 deg | extracted |
-| settle | 11.0 us (tt, ss_cold) | <= 20 us | extracted |
-| ready_after_settle | 8.14 us (tt) | >= 0 us | extracted |
-| gain | 36.54 dB (ff_hot), by 0.54 dB | >= 36 dB | extracted |
-| gain_steps | 5.93 to 6.22 dB | 5..7 dB | extracted |
-| noise | 13.94 nV/rtHz (ff_hot) | <= 15 | extracted |
-| psrr, psrr_stretch | 57.4 dB (ss_cold, sample 14) | >= 30 (stretch 40) dB | extracted |
-| cm_gain | -1.05 dB (ss_cold, sample 9) | <= 0 dB | extracted |
-| stability | 0.898 (ss_cold, sample 17), read over 0.1-30 MHz | <= 0.95 | extracted |
-| idd_active | 229.2 uA (tt) | <= 300 uA | extracted |
-| idd_off | 0.027 uA (ff_hot), routed sequencer | <= 1 uA | extracted |
-| model_agreement | 0.37 dB (tt) | <= 1.5 dB | model against extracted |
-| model_evm | 5.99 % (ss_cold) | <= 12 % (stretch) | model |
+| phase_error | 0.066 deg (tt) | <= 10 deg | extracted |
+| settle | 7.25 us (ss_cold) | <= 20 us | extracted |
+| ready_after_settle | 11.89 us (ss_cold) | >= 0 us | extracted |
+| gain | 37.92 dB (ff_hot), by 1.92 dB | >= 36 dB | extracted |
+| gain_steps | 5.90 to 6.22 dB | 5..7 dB | extracted |
+| noise | 14.02 nV/rtHz (ff_hot) | <= 15 | extracted |
+| psrr, psrr_stretch | 61.4 dB (ss_cold, sample 9) | >= 30 (stretch 40) dB | extracted |
+| cm_gain | -0.93 dB (ss_cold, sample 19) | <= 0 dB | extracted |
+| stability | 0.900 (ss_cold, sample 9), read over 0.1-30 MHz | <= 0.95 | extracted |
+| idd_active | 253.9 uA (tt) | <= 300 uA | extracted |
+| idd_off | 0.028 uA (ff_hot), routed sequencer | <= 1 uA | extracted |
+| model_agreement | 0.38 dB (tt) | <= 1.5 dB | model against extracted |
+| model_evm | 6.33 % (ss_cold) | <= 12 % (stretch) | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 | RTL |
 | sequencer_setup, sequencer_hold | 6.60 ns, 0.121 ns | >= 0 ns | routed |
 | sequencer_route | 0 violations | 0 | routed |
 
 The project's own rows (the chain beside a CW interferer 5 MHz below and
-above the signal at -4 dB SIR: 0 wrong, 0.35 deg worst; stage_split, the
+above the signal at -4 dB SIR: 0 wrong, 0.27 deg worst; stage_split, the
 detector's common-mode rejection, the output level and headroom, power-on
 and bias_ok, each drawn block alone, and the two clock-window guards of the
 whole-macro benches) are in the datasheet; all are met. Runs outside CI,
 recorded in sweeps/: the chain beside an interferer with SIR swept (`make
-interferer`: within 10 degrees down to -18 dB below and -20 dB above, at
-tt), the mode changes and each code's range ends (`make modes`: 18 of 32
-range-end runs miss the settle aims, see below), each gain code's input range
-at three corners (`make ranges`), the stage bench on copies with a wider Inv5
-(`make ringdown`), the crossings (`make crossings`, not run again on the
-band-pass chain) and the datasheet's plots (`make plots`).
+interferer`: within 10 degrees down to -18 dB below and -16 dB above, at
+tt), the mode changes and each code's range ends (`make modes`: every case
+met, 0 of 32 range-end runs miss the settle aims), each gain code's input
+range at three corners (`make ranges`), the stage bench on copies with a
+wider Inv5 (`make ringdown`), the crossings (`make crossings`, not run again
+since the band-pass chain) and the datasheet's plots (`make plots`).
 
 Planted faults (signoff's fault check applies each patch of tests/faults/ to a
 copy and requires a row to go from met to missed):
 
 | fault | slip | caught by |
 |---|---|---|
-| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (32.86 dB at ff_hot) |
-| sf_well_to_vdd | output followers' n-wells to vdd instead of their sources | row out_dc_high (1.27 V at ss_cold) |
+| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (34.1 dB at ff_hot) |
+| sf_well_to_vdd | output followers' n-wells to vdd instead of their own well nodes | row out_dc_high (1.27 V at ss_cold) |
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
 | seq_fs_off_by_one | fast-settle counted one tick (four clock cycles) too long | row sequencer_bench |
 
-Not met (signoff/pending; design review table): each code's range ends at
-ss_cold settle later than the aim of 16 us (the bottoms of codes 01 and 00 at
-26-31 us, the tops at 18.75-22.75 us), and on the whole macro the top code at
-0.16 mV, ss_cold, settles 1.36 us after ready; the chain's gain at 11 MHz is
-7.6-8.8 dB under its 6 MHz gain (aim 15 dB); the gain margin on the drawn
-stages is 0.54 dB (aim 1.5 dB).
+Not met (signoff/pending; design review table): the chain's gain at 11 MHz
+is 7.3-8.6 dB under its 6 MHz gain (aim 15 dB), and at ss_cold 5 and 7 MHz
+sit 1.64 and 1.86 dB from it (aim 1.5 dB); ACC2 and the detector's own
+coupling are still two couplings in a row (design review G6).
 
-CI time (D2 in doc/design_review.rst). `.ci/run` of commit cdd0d5e in a fresh
-clone on all 8 cores, alone on the machine: exit 0 after 11.5 min (687 s;
-spec check of signoff/drosq.toml 582 s, its faults 30 s), every
-configuration SIGNOFF PASS, within the 30-minute aim. The whole-macro symbols
-run took 7.3, 6.6 and 9.4 minutes (tt, ss_cold, ff_hot) against 19.3, 17.7
-and 27.4 on the chain before the band-pass (commit de5501a); at tt it took
-22,403 time points. The band-pass chain is what changed in the circuit; why
-it costs ngspice so much less was not traced. On 2 cores (`taskset -c 0,1`,
-a fresh clone of commit 59aa12e, which differs from cdd0d5e in a Python
-reader and the documents): exit 0 after 25.8 min (1,550 s; spec check
-1,359 s, faults 46 s), every configuration SIGNOFF PASS, every figure of
-signoff/drosq.toml's values.csv equal to the 8-core run's. Commit bffc9ba
-(after it only this paragraph changed), 8 cores, fresh clone: exit 0 after
-610 s, every configuration SIGNOFF PASS, the same figures.
+CI time (D2 in doc/design_review.rst). `.ci/run` of commit 9e70acd in a
+fresh clone on 2 cores (`taskset -c 0,1`, with `make modes` and `make plots`
+using other cores part of the time): exit 0 after 25.0 min (1,497 s; spec
+check of signoff/drosq.toml 1,318 s, its faults 44 s), every configuration
+SIGNOFF PASS. On 8 cores: see the last paragraph of this section.
 
-## Tools
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine
