@@ -100,7 +100,7 @@ copy and requires a row to go from met to missed):
 
 | fault | slip | caught by |
 |---|---|---|
-| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (34.1 dB at ff_hot) |
+| acc_coupling_small | ACC1 and ACC2 drawn at 1.5 pF instead of 15 pF; the model's coupling loss moves with the transistors | row gain (34.26 dB at ff_hot) |
 | sf_well_to_vdd | output followers' n-wells to vdd instead of their own well nodes | row out_dc_high (1.27 V at ss_cold) |
 | ed_follower_gate | in the detector's layout, one follower unit's gate on the other input's bus | LVS of drosq_ed |
 | seq_fs_off_by_one | fast-settle counted one tick (four clock cycles) too long | row sequencer_bench |
