@@ -379,8 +379,10 @@ stands in ``signoff/pending``.
      - row stability (20 samples, three corners); ``make ringdown``
        (sweeps/ringdown-results.md)
      - closed for the bench. The review's case (Inv5 12% wider) moves L by
-       about 5% and reads 0.90-0.92, decaying: it is stable, so not caught;
-       the bench reads 1 and rings up from about 35% wider (design notes)
+       about 5% and reads 0.905 (tt) and 0.922 (ss_cold), decaying: it is
+       stable, so not caught; the bench reads 1 and rings up from about 35%
+       wider at ss_cold and 40% at tt (``make ringdown`` on the two-row
+       stages, commit 52cb3c0; design notes)
    * - G11
      - the top's ideal wire-load capacitors fail the macro's LVS
      - M
