@@ -16,8 +16,8 @@
 *   from NAUTA1's trip point spread NAUTA1's common-mode gain (worst of 20 samples at tt
 *   -0.20 dB against -1.43 on vcm1; design notes). So vref charges the nodes within
 *   fast-settle and vcm1, which shares NAUTA1's rail and well, holds them after it:
-*   the tops settle at 7.0-7.25 us at ss_cold and the worst cm_gain at tt reads -1.25 dB
-*   (chain and stage benches; design notes, band-pass chain).
+*   the tops settle at 7.0-9.25 us at ss_cold (chain bench) and the worst cm_gain at tt
+*   reads -1.05 dB (stage bench, 20 samples; design notes, band-pass chain).
 * Sizes: NAUTA1's input is 1.25 pF + 18.5 uS a side at top code, measured at 6 MHz (tt);
 *   26 pF keeps the loss from the source EMF at 0.85 dB (20 pF: 0.97 dB; the gain and
 *   noise budgets needed the difference). 74 kOhm: time constant R (Cc + Cin) ~2 us,

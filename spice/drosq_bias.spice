@@ -16,7 +16,7 @@
 *   vcm_ed ED input level: an lvt diode at the ED followers' density (1 uA per
 *          W=10 L=0.5) above ~90 kOhm of res_high_po at 2 uA, so the ED hold
 *          nodes sit ~0.18-0.2 V above vss at every corner (tail headroom) and
-*          the PMOS follower outputs at that + |Vgs_p| (1.04 V at ss_cold, with
+*          the PMOS follower outputs at that + |Vgs_p| (1.02 V at ss_cold, with
 *          the followers' forward-biased wells, drosq_sf): vcm_ed ~0.65 V tt,
 *          0.72 V ss_cold, 0.56 V ff_hot.
 *          The level is buffered: a second lvt diode at the same density stacks
