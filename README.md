@@ -114,7 +114,13 @@ CI time (D2 in doc/design_review.rst). `.ci/run` of commit 9e70acd in a
 fresh clone on 2 cores (`taskset -c 0,1`, with `make modes` and `make plots`
 using other cores part of the time): exit 0 after 25.0 min (1,497 s; spec
 check of signoff/drosq.toml 1,318 s, its faults 44 s), every configuration
-SIGNOFF PASS. On 8 cores: see the last paragraph of this section.
+SIGNOFF PASS. On 8 cores, alone on the machine, commit a933366 (after
+9e70acd only recorded results, documents and a planted fault's header
+changed): exit 0 after 9.2 min (552 s; spec check 460 s, faults 33 s), every
+configuration SIGNOFF PASS, every figure of signoff/drosq.toml's values.csv
+equal to the 2-core run's. The whole-macro symbols runs and the chain's
+interferer runs are the costliest benches; the interferer bench runs on
+ngspice's Sparse solver (design notes, the one-row floor plan's item).
 
 ## Tools
 
