@@ -55,7 +55,7 @@ fixed-seed mismatch samples at each.
 | g1, g0 | in | CMOS, static | gain code; 11 top, each lower code 6 dB less (g0 low: NAUTA1 -6 dB; g1 low: NAUTA2 -12 dB); change only while en is low |
 | ibias | in | about 0.3-0.8 V | 1 uA sunk from an outside source (not counted in supply current); bias_ok needs more than about 0.43 uA (0.24-0.68 over corners) and drops below about 0.28 uA |
 | clk | in | CMOS, 16 MHz | sequencer clock; gated at the pin by a kit and3 (clk, en, clk_on): no edge passes while en is low or after ready |
-| outp, outn | out | DC 0.79-1.02 V at rest (ff_hot to ss_cold; outp up to 1.17 V with the largest inputs) | differential 250 kHz tone into 2 pF a side |
+| outp, outn | out | DC 0.79-1.02 V at rest (ff_hot to ss_cold; outp up to 1.15 V with the largest inputs, make modes) | differential 250 kHz tone into 2 pF a side |
 | ready | out | CMOS | high once the output has settled (19.1 us from en); low at once when en or the reference falls |
 
 ## Electrical characteristics
@@ -123,7 +123,7 @@ drawn blocks' configurations):
 
 With the signal on (bench symbols), the outputs sit at 1.015-1.049 V at
 ss_cold; at the top of each code's input range at ss_cold outp reaches
-1.10-1.17 V (`make modes`, below).
+1.08-1.15 V (`make modes`, below).
 
 ### The chain's shape, interferers (design review G1)
 
@@ -237,8 +237,8 @@ detector sections.
 
 Per block at the operating point, top code, enable high, no signal
 (schematic bias and followers, extracted stages and detector;
-`signoff sim sweeps/plots.toml currents --corner tt,ss_cold,ff_hot`,
-sweeps/currents.sp):
+`signoff sim sweeps/plots.toml currents --corner tt,ss_cold,ff_hot` on commit
+21f3c31's circuits, sweeps/currents.sp):
 
 | block | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -257,10 +257,10 @@ bottoms of the ranges (G2, G5); ACC0's reference adds 16 uA for the 3 us of
 fast-settle only (design notes, band-pass chain and the one-row floor plan's
 items).
 
-The whole macro after ready, clock running (bench idd, extracted, CI run):
-229.2 uA at tt; the sequencer and the pin gate add less than 0.2 uA to the
-chain. Power-down (en low, clock running, reference excluded): 0.027 uA at
-ff_hot.
+The whole macro after ready, clock running (bench idd, extracted, CI run of
+9e70acd): 253.9 uA at tt; the sequencer and the pin gate add less than
+0.1 uA to the chain. Power-down (en low, clock running, reference excluded):
+0.028 uA at ff_hot.
 
 ## Drawn blocks
 
