@@ -9,7 +9,8 @@
 * the tone alike (estimate: ~0.97, the sink's output resistance against 400 kOhm),
 * so the follower's static transfer is its 250 kHz transfer (bench model: model and
 * transistors within 0.33-0.38 dB). At rest (bench ed): 1.02 / 0.91 / 0.79 V
-* (ss_cold, tt, ff_hot); the top code at 100 mV, ss_cold: outp 1.14-1.15 V (make modes). Why: with the well at the source the outputs sat at 1.18 V at ss_cold
+* (ss_cold, tt, ff_hot); the top code at 100 mV, ss_cold: outp 1.14-1.15 V (make
+* modes). Why: with the well at the source the outputs sat at 1.18 V at ss_cold
 * at rest (window 0.4-1.2 V, review R10), and the largest inputs raise outp (the
 * detector's hold node rises with the carrier's envelope) to 1.31-1.32 V; a wider
 * follower or less current moves |Vgs| only nUt for each factor e (W=512: 1.11 V),
