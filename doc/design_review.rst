@@ -83,10 +83,11 @@ stands in ``signoff/pending``.
      - Icarus case with en high from time 0 (bench seq); whole-macro
        supply-ramp run, 10 us ramp with en high, ss_cold and ff_hot (make
        target, recorded)
-     - closed: logic case (bench seq, 0 failures); whole macro with a 10 us
-       supply ramp and en high, extracted stages and detector: ready 8.45 us
-       after the output settled at ss_cold, 8.76 us at ff_hot (``make modes``,
-       sweeps/modes-results.md)
+     - closed for a 10 us ramp: logic case (bench seq, 0 failures); whole
+       macro with a 10 us supply ramp and en high, extracted stages and
+       detector: ready 8.45 us after the output settled at ss_cold, 8.76 us at
+       ff_hot (``make modes``, sweeps/modes-results.md). On slower ramps en is
+       to rise once vdd is within 1.62-1.98 V (DROSQ datasheet, Pins)
    * - R7
      - ibias 10 us late: ready rises before the output settles; with no ibias
        ready rises on a dead output

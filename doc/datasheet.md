@@ -51,12 +51,12 @@ fixed-seed mismatch samples at each.
 |---|---|---|---|
 | vdd, vss | supply | 1.62-1.98 V | shared with the node's logic |
 | inp, inn | in | DC-blocked inside (ACC0, 26 pF a side) | differential IF from 2 kOhm + 1 pF a side; 4 mV peak carrier at the rows |
-| en | in | CMOS | high: run; low: leakage only, ready low, outputs pulled to vss |
+| en | in | CMOS | high: run; low: leakage only, ready low, outputs pulled to vss. Raise en only once vdd is within 1.62-1.98 V: with en already high, ready counts from por_ok (1.185-1.360 V on the 1 ms ramp of row por_slow_ramp), so on a slow supply ramp it rises while vdd is below 1.62 V, before the output has settled |
 | g1, g0 | in | CMOS, static | gain code; 11 top, each lower code 6 dB less (g0 low: NAUTA1 -6 dB; g1 low: NAUTA2 -12 dB); change only while en is low |
 | ibias | in | about 0.3-0.8 V | 1 uA sunk from an outside source (not counted in supply current); bias_ok needs more than about 0.43 uA (0.24-0.68 over corners) and drops below about 0.28 uA |
 | clk | in | CMOS, 16 MHz | sequencer clock; gated at the pin by a kit and3 (clk, en, clk_on): no edge passes while en is low or after ready |
 | outp, outn | out | DC 0.79-1.02 V at rest (ff_hot to ss_cold; outp up to 1.15 V with the largest inputs, make modes) | differential 250 kHz tone into 2 pF a side |
-| ready | out | CMOS | high once the output has settled (19.1 us from en); low at once when en or the reference falls |
+| ready | out | CMOS | high once the output has settled (19.1 us from en, which holds with vdd within 1.62-1.98 V when en rises); low at once when en or the reference falls |
 
 ## Electrical characteristics
 
