@@ -85,8 +85,9 @@ stands in ``signoff/pending``.
        target, recorded)
      - closed for a 10 us ramp: logic case (bench seq, 0 failures); whole
        macro with a 10 us supply ramp and en high, extracted stages and
-       detector: ready 8.45 us after the output settled at ss_cold, 8.76 us at
-       ff_hot (``make modes``, sweeps/modes-results.md). On slower ramps en is
+       detector: ready 12.20 us after the output settled at ss_cold, 13.01 us
+       at ff_hot (``make modes`` on commit 9e70acd's circuits,
+       sweeps/modes-results.md). On slower ramps en is
        to rise once vdd is within 1.62-1.98 V (DROSQ datasheet, Pins)
    * - R7
      - ibias 10 us late: ready rises before the output settles; with no ibias
